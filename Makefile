@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, simulate and sign off the LC VCO
+# ----------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS  := tt slow_cold fast_hot
+
+LEAVES   := lcvco_core lcvco_band lcvco_var lcvco_tail lcvco_cml lcvco_lvl lcvco_div4
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+RTL      := rtl/lcvco_search.sv rtl/lcvco_search_cosim.sv
+
+.PHONY: all setup tools netlists rtl typical test unit logic signoff var-cv ramp clean
+.DELETE_ON_ERROR:
+
+all: netlists rtl
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup: tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+tools:
+	@for tool in ngspice xschem iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f $(XSCHEMRC) || { echo "missing PDK: $(XSCHEMRC)"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Netlists and logic
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem writes a file even when it fails, so the subcircuit line is checked.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(@D) --netlist_filename $*.spice $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: $(BUILD)/rtl/lcvco_search.vvp
+
+$(BUILD)/rtl/lcvco_search.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s lcvco_search_cosim $(RTL)
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Whole circuit at typical: search, divided output and reach, then the table.
+typical: setup all
+	signoff sim signoff/lcvco.toml cal --corner tt
+
+var-cv: setup all
+	@for corner in $(CORNERS); do signoff sim signoff/lcvco.toml var_cv --corner $$corner || exit 1; done
+
+ramp: setup all
+	signoff sim signoff/lcvco.toml ramp --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: setup all unit logic signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: $(RTL)
+	$(MAKE) -C tests/logic BUILD=$(abspath $(BUILD))/logic
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------------
+# cal.py    band search from reset, whole circuit with the logic
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import numpy
+
+import measure
+import spicerun
+
+TARGET = 158
+LOGIC = spicerun.ROOT / "build" / "rtl" / "lcvco_search.vvp"
+
+# Search run
+STEP = "4p"
+RELEASE = 200e-9
+STOP = 2000e-9
+RATIO_WINDOW = 200e-9
+REFERENCE_PERIOD = 8e-9
+
+# Reach runs
+REACH = {0.4: "f_0v4_ghz", 1.4: "f_1v4_ghz"}
+REACH_STOP = 60e-9
+REACH_FROM = 40e-9
+
+SEARCH = f"""
+* reference clock and reset, 100 ps edges
+v_clk_ref clk_ref_src 0 pulse(0 {{vdd}} 3n 100p 100p {REFERENCE_PERIOD / 2 * 1e9 - 0.1:g}n {REFERENCE_PERIOD * 1e9:g}n)
+r_clk_ref clk_ref_src clk_ref 200
+c_clk_ref clk_ref 0 10f
+v_rst_n rst_n_src 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.1:g}n {{vdd}})
+r_rst_n rst_n_src rst_n 200
+
+* tail code 3'b100
+v_tail tail_src 0 {{vdd}}
+r_tail2 tail_src tail2 1k
+r_tail1 0 tail1 1k
+r_tail0 0 tail0 1k
+
+* tuning held at 0.9 V
+v_tune_source vtune_in 0 0.9
+
+* search logic between bridges
+a_sample [clk_ref rst_n clk_div4] [digital_clk_ref digital_rst_n digital_clk_div] half_supply
+a_search [digital_clk_ref digital_rst_n digital_clk_div]
++ [digital_band3 digital_band2 digital_band1 digital_band0 digital_busy digital_done digital_fail] search
+a_drive [digital_band3 digital_band2 digital_band1 digital_band0 digital_busy digital_done digital_fail]
++ [band3_src band2_src band1_src band0_src busy done fail] rail
+.model half_supply adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+.model rail dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
+.model search d_cosim (simulation="ivlng" delay=10p sim_args=["./lcvco_search.vvp" "+target={TARGET}"])
+
+* band pins through the logic's output resistance
+r_band3 band3_src band3 200
+r_band2 band2_src band2 200
+r_band1 band1_src band1 200
+r_band0 band0_src band0 200
+c_busy busy 0 10f
+c_done done 0 10f
+c_fail fail 0 10f
+"""
+
+
+def search_control():
+    return "\n".join([
+        "save tank_p tank_n clk_div4 band0 band1 band2 band3 done fail rst_n",
+        f"tran {STEP} {STOP * 1e9:g}n 0 {STEP}",
+        "wrdata search.txt v(tank_p) v(tank_n) v(clk_div4) v(band3) v(band2) v(band1) v(band0) v(done) v(fail) v(rst_n)",
+    ])
+
+
+def reach_control():
+    return "\n".join([
+        "save tank_p tank_n",
+        f"tran 2p {REACH_STOP * 1e9:g}n 0 2p",
+        "wrdata reach.txt v(tank_p) v(tank_n)",
+    ])
+
+
+def rising(time, value, level):
+    """First time value rises through level."""
+    edges = measure.crossings(time, value, level)
+    if edges.size == 0:
+        raise measure.MeasureError("the signal never rises")
+    return float(edges[0])
+
+
+def main():
+    corner = spicerun.Corner()
+    if not LOGIC.is_file():
+        raise spicerun.RunError(f"{LOGIC} is missing: run make rtl")
+    half = corner.vdd / 2
+
+    # search from reset
+    folder = corner.folder / "search"
+    folder.mkdir(exist_ok=True)
+    link = folder / "lcvco_search.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    os.symlink(LOGIC, link)
+    (folder / "cal.sp").write_text(spicerun.deck(corner, "band search from reset", SEARCH, search_control()))
+    cpu = spicerun.run_all([(folder / "cal.sp", ["search.txt"])])
+
+    columns = measure.read_columns(folder / "search.txt", 11)
+    time, tank_p, tank_n, divided = columns[:4]
+    bits, done, fail, rst_n = columns[4:8], columns[8], columns[9], columns[10]
+    differential = tank_p - tank_n
+
+    # start-up before the release
+    early = time <= RELEASE
+    ends, amplitudes = measure.envelope(time[early], differential[early], REFERENCE_PERIOD / 4)
+    spicerun.figure("startup_ns", measure.settle_time(0.0, ends, amplitudes) * 1e9)
+
+    # search
+    released = rising(time, rst_n, half)
+    finished = rising(time, done, half)
+    spicerun.figure("search_ns", (finished - released) * 1e9)
+    band = sum(int(bit[-1] > half) << (3 - index) for index, bit in enumerate(bits))
+    spicerun.figure("band", band)
+    spicerun.figure("failed", int(fail[-1] > half))
+    changed = [rising(time, bit, half) for bit in bits if bit.max() > half]
+    spicerun.figure("first_trial_ns", (min(changed) - released) * 1e9 if changed else numpy.nan)
+
+    # divided output after the search
+    start = finished + 50e-9
+    if start + RATIO_WINDOW > time[-1]:
+        raise measure.MeasureError("the search ended too late to measure the divided output")
+    window = time >= start
+    tank = measure.frequency(time[window], differential[window])
+    output = measure.frequency(time[window], divided[window], level=half)
+    spicerun.figure("fdiv_mhz", output / 1e6)
+    spicerun.figure("div_ratio", tank / output)
+    spicerun.figure("f_0v9_ghz", tank / 1e9)
+
+    # searched band at the ends of the reach
+    jobs = []
+    for vtune in REACH:
+        folder = corner.folder / f"reach{int(round(vtune * 10)):02d}"
+        folder.mkdir(exist_ok=True)
+        body = spicerun.pins(band) + f"\nv_tune_source vtune_in 0 {vtune}"
+        (folder / "cal.sp").write_text(spicerun.deck(corner, f"searched band at {vtune} V", body, reach_control()))
+        jobs.append((folder / "cal.sp", ["reach.txt"]))
+    cpu += spicerun.run_all(jobs)
+
+    for vtune, name in REACH.items():
+        time, tank_p, tank_n = measure.read_columns(corner.folder / f"reach{int(round(vtune * 10)):02d}" / "reach.txt", 3)
+        spicerun.figure(name, measure.frequency(time, tank_p - tank_n, start=REACH_FROM) / 1e9)
+
+    spicerun.figure("cpu_s", cpu)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spicerun.RunError) as error:
+        spicerun.fail(str(error))
+    sys.exit(0)

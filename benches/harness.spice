@@ -1,0 +1,25 @@
+* ----------------------------------------------------------------------------
+* harness.spice    whole-circuit test fixture
+* ----------------------------------------------------------------------------
+* Expects the parameter vdd, the nodes vtune_in, band0..band3, tail0..tail2
+* and rst_n driven by the bench, and the subcircuits lcvco and lcvco_ind.
+
+* device under test
+xdut vdd 0 tank_p tank_n vtune ibias rst_n tail2 tail1 tail0
++    band3 band2 band1 band0 out_p out_n clk_div4 lcvco
+xind tank_p tank_n 0 lcvco_ind
+
+* supply and bias
+vsupply  vdd      0     {vdd}
+rtune    vtune_in vtune 1k
+ibias_s  ibias    0     100u
+rbias    ibias    0     1meg
+cbias    ibias    0     0.5p
+
+* loads
+cout_p   out_p    0     50f
+cout_n   out_n    0     50f
+cdiv     clk_div4 0     20f
+
+* start-up kick
+ikick    tank_n   tank_p pulse(0 1m 0 100p 100p 1n 1)

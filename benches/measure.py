@@ -1,0 +1,235 @@
+# ----------------------------------------------------------------------------
+# measure.py    waveform and tuning-curve measurements
+# ----------------------------------------------------------------------------
+"""Figures taken from ngspice waveforms and from swept tuning curves.
+
+Every function raises MeasureError rather than return a number it could not
+take, so a bench that calls it fails instead of printing a wrong figure.
+"""
+
+import math
+
+import numpy
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    """Columns of an ngspice wrdata file, as arrays of equal length."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                words = line.split()
+                if not words:
+                    continue
+                if len(words) != columns:
+                    raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+                try:
+                    rows.append([float(word) for word in words])
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return [table[:, index] for index in range(columns)]
+
+
+# ----------------------------------------------------------------------------
+# Crossings, frequency and swing
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level=0.0, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be arrays of one length, two or more")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    before, after = value[:-1], value[1:]
+    found = (before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0)
+    index = numpy.nonzero(found)[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(time, value, start=0.0, level=0.0, periods=4):
+    """Mean frequency over the whole periods between rising crossings after start."""
+    time = numpy.asarray(time, float)
+    edges = crossings(time, value, level)
+    edges = edges[edges >= start]
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} rising crossings after {start:.3g} s, need {periods + 1}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def peak_to_peak(time, value, start=0.0):
+    """Largest minus smallest value after start."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    window = value[time >= start]
+    if window.size < 2:
+        raise MeasureError(f"no samples after {start:.3g} s")
+    return float(window.max() - window.min())
+
+
+def settle_time(start, envelope_time, envelope, share=0.9):
+    """Time from start until a rising envelope first reaches share of its final value."""
+    envelope_time, envelope = numpy.asarray(envelope_time, float), numpy.asarray(envelope, float)
+    if envelope.size < 2:
+        raise MeasureError("an envelope needs two or more points")
+    final = envelope[-1]
+    if not final > 0:
+        raise MeasureError("the envelope never rises")
+    reached = numpy.nonzero(envelope >= share * final)[0]
+    return float(envelope_time[reached[0]] - start)
+
+
+def envelope(time, value, period):
+    """Peak-to-peak of value in consecutive windows of one period: (window ends, amplitudes)."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    ends, amplitudes = [], []
+    start = time[0]
+    while start + period <= time[-1]:
+        window = value[(time >= start) & (time <= start + period)]
+        if window.size >= 2:
+            ends.append(start + period)
+            amplitudes.append(window.max() - window.min())
+        start += period
+    if len(ends) < 2:
+        raise MeasureError("the run is shorter than two periods")
+    return numpy.array(ends), numpy.array(amplitudes)
+
+
+# ----------------------------------------------------------------------------
+# Tuning curves
+# ----------------------------------------------------------------------------
+
+def _curve(vtune, freq):
+    vtune, freq = numpy.asarray(vtune, float), numpy.asarray(freq, float)
+    if vtune.shape != freq.shape or vtune.size < 2:
+        raise MeasureError("a tuning curve needs two or more points of tuning and frequency")
+    if numpy.any(numpy.diff(vtune) <= 0):
+        raise MeasureError("tuning voltages must increase")
+    if not numpy.all(numpy.isfinite(freq)) or numpy.any(freq <= 0):
+        raise MeasureError("a frequency is missing or not positive")
+    return vtune, freq
+
+
+def kvco(vtune, freq):
+    """Gain between adjacent points, in Hz/V, and the midpoints where it applies."""
+    vtune, freq = _curve(vtune, freq)
+    return (vtune[:-1] + vtune[1:]) / 2, numpy.diff(freq) / numpy.diff(vtune)
+
+
+def kvco_ratio(vtune, freq, low=0.5, high=1.3):
+    """Largest over smallest gain magnitude between low and high tuning.
+
+    A gain that is zero or changes sign inside the window gives infinity,
+    because such a band has a flat or folded tuning curve there.
+    """
+    vtune, freq = _curve(vtune, freq)
+    inside = (vtune >= low - 1e-9) & (vtune <= high + 1e-9)
+    if inside.sum() < 3:
+        raise MeasureError(f"fewer than three points between {low} and {high} V")
+    _, gain = kvco(vtune[inside], freq[inside])
+    if numpy.any(gain == 0) or abs(numpy.sign(gain).sum()) != gain.size:
+        return math.inf
+    magnitude = numpy.abs(gain)
+    return float(magnitude.max() / magnitude.min())
+
+
+def kvco_at(vtune, freq, point):
+    """Gain magnitude at one tuning voltage, from the two points around it."""
+    vtune, freq = _curve(vtune, freq)
+    if not vtune[0] <= point <= vtune[-1]:
+        raise MeasureError(f"{point} V lies outside the curve")
+    middle, gain = kvco(vtune, freq)
+    return float(abs(numpy.interp(point, middle, gain)))
+
+
+def frequency_at(vtune, freq, point):
+    vtune, freq = _curve(vtune, freq)
+    if not vtune[0] <= point <= vtune[-1]:
+        raise MeasureError(f"{point} V lies outside the curve")
+    return float(numpy.interp(point, vtune, freq))
+
+
+# ----------------------------------------------------------------------------
+# Band sets
+# ----------------------------------------------------------------------------
+
+def _ranges(bands):
+    if len(bands) < 2:
+        raise MeasureError("a band set needs two or more bands")
+    ranges = []
+    for code, (low, high) in enumerate(bands):
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low <= high):
+            raise MeasureError(f"band {code}: range {low}, {high} is not a frequency range")
+        ranges.append((float(low), float(high)))
+    return ranges
+
+
+def coverage(bands):
+    """Lowest and highest frequency of the union of bands."""
+    ranges = _ranges(bands)
+    return min(low for low, _ in ranges), max(high for _, high in ranges)
+
+
+def serving(bands, low, high):
+    """Codes of the bands whose range meets low to high."""
+    return [code for code, (bottom, top) in enumerate(_ranges(bands)) if top >= low and bottom <= high]
+
+
+def overlap(bands, low, high):
+    """Least overlap of adjacent bands among those serving low to high.
+
+    bands[code] is (lowest, highest) frequency, and a higher code is a lower
+    band. A gap between adjacent bands is a negative overlap.
+    """
+    ranges = _ranges(bands)
+    codes = serving(bands, low, high)
+    if len(codes) < 2:
+        raise MeasureError(f"fewer than two bands serve {low:.4g} to {high:.4g}")
+    least = math.inf
+    for code in codes[:-1]:
+        upper, lower = ranges[code], ranges[code + 1]
+        if lower[1] > upper[1] or lower[0] > upper[0]:
+            raise MeasureError(f"band {code + 1} lies above band {code}")
+        least = min(least, lower[1] - upper[0])
+    return least
+
+
+def spread(gains):
+    """Largest over smallest of a set of gain magnitudes."""
+    magnitude = numpy.abs(numpy.asarray(gains, float))
+    if magnitude.size < 1 or not numpy.all(numpy.isfinite(magnitude)):
+        raise MeasureError("a gain is missing")
+    if numpy.any(magnitude == 0):
+        return math.inf
+    return float(magnitude.max() / magnitude.min())
+
+
+# ----------------------------------------------------------------------------
+# Averages
+# ----------------------------------------------------------------------------
+
+def average(time, value, start=0.0):
+    """Time-weighted mean of value after start, by the trapezoid rule."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    if time.size < 2 or time[-1] <= time[0]:
+        raise MeasureError(f"no window after {start:.3g} s")
+    return float(numpy.sum((value[1:] + value[:-1]) / 2 * numpy.diff(time)) / (time[-1] - time[0]))
