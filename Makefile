@@ -72,7 +72,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 logic: $(RTL)
-	$(MAKE) -C tests/logic BUILD=$(abspath $(BUILD))/logic
+	sh tests/logic/run.sh $(BUILD)/logic
 
 signoff: all
 	@for config in $(CONFIGS); do \

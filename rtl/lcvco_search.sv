@@ -1,0 +1,266 @@
+// ============================================================================
+// lcvco_search.sv
+// Start-up band search for the LC VCO
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module lcvco_search (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       clk_div,
+    input  logic [7:0] target,
+    input  logic       manual,
+    input  logic [3:0] band_manual,
+    output logic [3:0] band,
+    output logic       busy,
+    output logic       done,
+    output logic       fail
+);
+
+    // ------------------------------------------------------------------------
+    // Sequence constants
+    // ------------------------------------------------------------------------
+
+    // The check waits one cycle longer than a trial after its window. A
+    // clk_div slow enough to still be counting by then gives under 8 edges a
+    // counter, so a count torn by the read cannot pass the floor.
+
+    localparam int CHECK_WINDOW = 8;
+    localparam int TRIAL_WINDOW = 32;
+    localparam int CHECK_STOP   = 3;
+    localparam int TRIAL_STOP   = 2;
+    localparam int FLOOR        = 16;
+    localparam int RETRIES      = 4;
+
+    // Step 0 of a measurement follows the decision, step 1 clears the
+    // counters and the window opens at step 3, so the band has 3 cycles to
+    // settle before counting starts.
+
+    localparam int CLEAR_STEP   = 1;
+    localparam int WINDOW_STEP  = 3;
+    localparam int CHECK_LAST   = WINDOW_STEP + CHECK_WINDOW + CHECK_STOP - 1;
+    localparam int TRIAL_LAST   = WINDOW_STEP + TRIAL_WINDOW + TRIAL_STOP - 1;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        CHECK,
+        TRIAL,
+        FINISH
+    } state_t;
+
+    // ------------------------------------------------------------------------
+    // Reset and mode synchronizers
+    // ------------------------------------------------------------------------
+
+    logic [1:0] reset_pipe;
+    logic       rst_sync_n;
+    logic [1:0] manual_pipe;
+    logic       manual_sync;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            reset_pipe <= 2'b00;
+        else
+            reset_pipe <= {reset_pipe[0], 1'b1};
+    end
+
+    assign rst_sync_n = reset_pipe[1];
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            manual_pipe <= 2'b00;
+        else
+            manual_pipe <= {manual_pipe[0], manual};
+    end
+
+    assign manual_sync = manual_pipe[1];
+
+    // ------------------------------------------------------------------------
+    // Edge counters, clk_div domain
+    // ------------------------------------------------------------------------
+
+    // count_clear_n is a clk_ref flop that drives the asynchronous reset of
+    // every flop below, so they clear even when clk_div is not running. It is
+    // released only while window is low, when each of these flops already has
+    // its reset value at D, so a release close to a clk_div edge is harmless.
+
+    logic       window;
+    logic       count_clear_n;
+
+    // Each counter is a 4-bit low part and a 4-bit high part joined by a
+    // registered carry, so no clk_div path holds more than a 4-bit increment.
+    // A carry still pending at the read is added back into the count.
+
+    logic [1:0] rise_enable;
+    logic [3:0] rise_low;
+    logic       rise_carry;
+    logic [3:0] rise_high;
+    logic [8:0] rise_count;
+
+    logic [1:0] fall_enable;
+    logic [3:0] fall_low;
+    logic       fall_carry;
+    logic [3:0] fall_high;
+    logic [8:0] fall_count;
+
+    logic [8:0] edge_sum;
+
+    always_ff @(posedge clk_div or negedge count_clear_n) begin
+        if (!count_clear_n) begin
+            rise_enable <= 2'b00;
+            rise_low    <= 4'd0;
+            rise_carry  <= 1'b0;
+            rise_high   <= 4'd0;
+        end else begin
+            rise_enable <= {rise_enable[0], window};
+            rise_carry  <= rise_enable[1] && (rise_low == 4'hf);
+            if (rise_enable[1])
+                rise_low <= rise_low + 4'd1;
+            if (rise_carry)
+                rise_high <= rise_high + 4'd1;
+        end
+    end
+
+    always_ff @(negedge clk_div or negedge count_clear_n) begin
+        if (!count_clear_n) begin
+            fall_enable <= 2'b00;
+            fall_low    <= 4'd0;
+            fall_carry  <= 1'b0;
+            fall_high   <= 4'd0;
+        end else begin
+            fall_enable <= {fall_enable[0], window};
+            fall_carry  <= fall_enable[1] && (fall_low == 4'hf);
+            if (fall_enable[1])
+                fall_low <= fall_low + 4'd1;
+            if (fall_carry)
+                fall_high <= fall_high + 4'd1;
+        end
+    end
+
+    // Read only after both counters have stopped
+    assign rise_count = {1'b0, rise_high, rise_low} + {4'd0, rise_carry, 4'd0};
+    assign fall_count = {1'b0, fall_high, fall_low} + {4'd0, fall_carry, 4'd0};
+    assign edge_sum   = rise_count + fall_count;
+
+    // ------------------------------------------------------------------------
+    // Sequencer, clk_ref domain
+    // ------------------------------------------------------------------------
+
+    state_t     state,   state_next;
+    logic [5:0] step,    step_next;
+    logic [1:0] bit_sel, bit_sel_next;
+    logic [2:0] retry,   retry_next;
+    logic [3:0] band_q,  band_next;
+    logic       fail_next;
+    logic       fail_q;
+    logic       busy_q;
+    logic       done_q;
+
+    // Next state
+    always_comb begin
+        state_next   = state;
+        step_next    = step + 6'd1;
+        bit_sel_next = bit_sel;
+        retry_next   = retry;
+        band_next    = band_q;
+        fail_next    = fail_q;
+
+        case (state)
+            IDLE: begin
+                step_next = 6'd0;
+                if (!manual_sync) begin
+                    state_next = CHECK;
+                    step_next  = 6'(CLEAR_STEP);
+                    retry_next = 3'd0;
+                    band_next  = 4'b0000;
+                    fail_next  = 1'b0;
+                end
+            end
+
+            CHECK: begin
+                if (step == 6'(CHECK_LAST)) begin
+                    step_next = 6'd0;
+                    if (edge_sum > 9'(FLOOR)) begin
+                        state_next   = TRIAL;
+                        bit_sel_next = 2'd3;
+                        band_next    = 4'b1000;
+                    end else if (retry == 3'(RETRIES)) begin
+                        state_next = FINISH;
+                        fail_next  = 1'b1;
+                    end else begin
+                        retry_next = retry + 3'd1;
+                    end
+                end
+            end
+
+            TRIAL: begin
+                if (step == 6'(TRIAL_LAST)) begin
+                    step_next = 6'd0;
+                    if (edge_sum < {1'b0, target})
+                        band_next[bit_sel] = 1'b0;
+                    if (bit_sel == 2'd0) begin
+                        state_next = FINISH;
+                    end else begin
+                        bit_sel_next           = bit_sel - 2'd1;
+                        band_next[bit_sel - 1] = 1'b1;
+                    end
+                end
+            end
+
+            default: begin
+                step_next = 6'd0;
+            end
+        endcase
+
+        if (manual_sync) begin
+            state_next = IDLE;
+            step_next  = 6'd0;
+            band_next  = 4'b0000;
+            fail_next  = 1'b0;
+        end
+    end
+
+    // Registers, window and counter clear
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            state         <= CHECK;
+            step          <= 6'(CLEAR_STEP);
+            bit_sel       <= 2'd3;
+            retry         <= 3'd0;
+            band_q        <= 4'b0000;
+            fail_q        <= 1'b0;
+            busy_q        <= 1'b0;
+            done_q        <= 1'b0;
+            window        <= 1'b0;
+            count_clear_n <= 1'b0;
+        end else begin
+            state         <= state_next;
+            step          <= step_next;
+            bit_sel       <= bit_sel_next;
+            retry         <= retry_next;
+            band_q        <= band_next;
+            fail_q        <= fail_next;
+            busy_q        <= (state_next == CHECK) || (state_next == TRIAL);
+            done_q        <= (state_next == FINISH);
+            count_clear_n <= !(((state_next == CHECK) || (state_next == TRIAL))
+                               && (step_next == 6'(CLEAR_STEP)));
+            window        <= ((state_next == CHECK)
+                              && (step_next >= 6'(WINDOW_STEP))
+                              && (step_next <  6'(WINDOW_STEP + CHECK_WINDOW)))
+                          || ((state_next == TRIAL)
+                              && (step_next >= 6'(WINDOW_STEP))
+                              && (step_next <  6'(WINDOW_STEP + TRIAL_WINDOW)));
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Outputs
+    // ------------------------------------------------------------------------
+
+    assign band = manual ? band_manual : band_q;
+    assign busy = !manual && busy_q;
+    assign done = manual || done_q;
+    assign fail = !manual && fail_q;
+
+endmodule
