@@ -233,3 +233,41 @@ def average(time, value, start=0.0):
     if time.size < 2 or time[-1] <= time[0]:
         raise MeasureError(f"no window after {start:.3g} s")
     return float(numpy.sum((value[1:] + value[:-1]) / 2 * numpy.diff(time)) / (time[-1] - time[0]))
+
+
+# ----------------------------------------------------------------------------
+# Tank and phase noise
+# ----------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+
+
+def resonance(freq, impedance):
+    """Peak frequency, peak impedance and Q from the half-power points of |Z|."""
+    freq, impedance = numpy.asarray(freq, float), numpy.abs(numpy.asarray(impedance, float))
+    if freq.shape != impedance.shape or freq.size < 5 or numpy.any(numpy.diff(freq) <= 0):
+        raise MeasureError("a resonance needs five or more points of increasing frequency")
+    peak = int(numpy.argmax(impedance))
+    half = impedance[peak] / math.sqrt(2)
+    below = numpy.nonzero(impedance[:peak] < half)[0]
+    above = numpy.nonzero(impedance[peak:] < half)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("the sweep does not reach both half-power points")
+    low_index, high_index = below[-1], peak + above[0]
+    low = numpy.interp(half, impedance[low_index:low_index + 2], freq[low_index:low_index + 2])
+    high = numpy.interp(half, impedance[high_index - 1:high_index + 1][::-1], freq[high_index - 1:high_index + 1][::-1])
+    return float(freq[peak]), float(impedance[peak]), float(freq[peak] / (high - low))
+
+
+def leeson(offset, carrier, quality, resistance, amplitude, noise_factor, kelvin):
+    """Single-sideband phase noise in dBc/Hz, far from the carrier.
+
+    resistance is the differential parallel tank resistance and amplitude the
+    differential peak voltage across it.
+    """
+    for name, value in (("offset", offset), ("carrier", carrier), ("quality", quality), ("resistance", resistance),
+                        ("amplitude", amplitude), ("noise_factor", noise_factor), ("kelvin", kelvin)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive, not {value}")
+    power = amplitude ** 2 / (2 * resistance)
+    return 10 * math.log10(2 * noise_factor * BOLTZMANN * kelvin / power * (carrier / (2 * quality * offset)) ** 2)

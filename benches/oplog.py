@@ -9,16 +9,24 @@ import sys
 FALLBACK = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.IGNORECASE)
 
 
+def check(folder):
+    """Raise ValueError where the run's log is missing or shows a fallback operating point."""
+    log = pathlib.Path(folder) / "run.log"
+    if not log.is_file():
+        raise ValueError(f"no {log}")
+    found = FALLBACK.search(log.read_text(errors="replace"))
+    if found:
+        raise ValueError(f"{log} shows '{found.group(0)}': an operating point did not converge")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("oplog: SIGNOFF_DIR is unset")
-    log = pathlib.Path(folder) / "run.log"
-    if not log.is_file():
-        sys.exit(f"oplog: no {log}")
-    found = FALLBACK.findall(log.read_text(errors="replace"))
-    if found:
-        sys.exit(f"oplog: {log} shows '{found[0]}': an operating point did not converge")
+    try:
+        check(folder)
+    except ValueError as error:
+        sys.exit(f"oplog: {error}")
     print("op_fallbacks = 0")
 
 

@@ -202,3 +202,45 @@ def test_average_of_uneven_steps():
 def test_average_needs_a_window():
     with pytest.raises(MeasureError):
         measure.average([0.0, 1.0], [1.0, 1.0], start=2.0)
+
+
+# ----------------------------------------------------------------------------
+# Tank and phase noise
+# ----------------------------------------------------------------------------
+
+def parallel_rlc(freq, resistance=400.0, inductance=5e-9, capacitance=3.24e-12):
+    omega = 2 * math.pi * freq
+    admittance = 1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    return numpy.abs(1 / admittance)
+
+
+def test_resonance_of_a_parallel_rlc():
+    freq = numpy.linspace(0.8e9, 1.8e9, 4001)
+    f0 = 1 / (2 * math.pi * math.sqrt(5e-9 * 3.24e-12))
+    centre, peak, quality = measure.resonance(freq, parallel_rlc(freq))
+    assert centre == pytest.approx(f0, rel=1e-3)
+    assert peak == pytest.approx(400.0, rel=1e-3)
+    assert quality == pytest.approx(400.0 / (2 * math.pi * f0 * 5e-9), rel=2e-3)
+
+
+def test_resonance_needs_both_sides():
+    freq = numpy.linspace(1.0e9, 1.25e9, 101)
+    with pytest.raises(MeasureError):
+        measure.resonance(freq, parallel_rlc(freq))
+
+
+def test_leeson_known_value():
+    # 4 F k T R / V0^2 * (f0 / (2 Q df))^2 with F = 1, R = 400, V0 = 1, Q = 10
+    expected = 10 * math.log10(4 * 1.380649e-23 * 300 * 400 * (1.25e9 / (2 * 10 * 1e6)) ** 2)
+    assert measure.leeson(1e6, 1.25e9, 10, 400, 1.0, 1.0, 300) == pytest.approx(expected, abs=1e-9)
+    # doubling the noise factor costs 3 dB, doubling the offset gains 6 dB
+    base = measure.leeson(1e6, 1.25e9, 10, 400, 1.0, 1.0, 300)
+    assert measure.leeson(1e6, 1.25e9, 10, 400, 1.0, 2.0, 300) - base == pytest.approx(3.0103, abs=1e-3)
+    assert measure.leeson(2e6, 1.25e9, 10, 400, 1.0, 1.0, 300) - base == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_leeson_rejects_missing_figures():
+    with pytest.raises(MeasureError):
+        measure.leeson(1e6, 1.25e9, math.nan, 400, 1.0, 1.0, 300)
+    with pytest.raises(MeasureError):
+        measure.leeson(1e6, 1.25e9, 10, 400, 0.0, 1.0, 300)
