@@ -13,7 +13,7 @@ TARGET = 158
 LOGIC = spicerun.ROOT / "build" / "rtl" / "lcvco_search.vvp"
 
 # Search run
-STEP = "4p"
+STEP = "10p"
 RELEASE = 200e-9
 STOP = 2000e-9
 RATIO_WINDOW = 200e-9
@@ -21,19 +21,19 @@ REFERENCE_PERIOD = 8e-9
 
 # Reach runs
 REACH = {0.4: "f_0v4_ghz", 1.4: "f_1v4_ghz"}
-REACH_STOP = 60e-9
-REACH_FROM = 40e-9
+REACH_STOP = 45e-9
+REACH_FROM = 30e-9
 
 SEARCH = f"""
 * reference clock and reset, 100 ps edges
-v_clk_ref clk_ref_src 0 pulse(0 {{vdd}} 3n 100p 100p {REFERENCE_PERIOD / 2 * 1e9 - 0.1:g}n {REFERENCE_PERIOD * 1e9:g}n)
+v_clk_ref clk_ref_src 0 pulse(0 {{supply}} 3n 100p 100p {REFERENCE_PERIOD / 2 * 1e9 - 0.1:g}n {REFERENCE_PERIOD * 1e9:g}n)
 r_clk_ref clk_ref_src clk_ref 200
 c_clk_ref clk_ref 0 10f
-v_rst_n rst_n_src 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.1:g}n {{vdd}})
+v_rst_n rst_n_src 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.1:g}n {{supply}})
 r_rst_n rst_n_src rst_n 200
 
 * tail code 3'b100
-v_tail tail_src 0 {{vdd}}
+v_tail tail_src 0 {{supply}}
 r_tail2 tail_src tail2 1k
 r_tail1 0 tail1 1k
 r_tail0 0 tail0 1k
@@ -47,8 +47,8 @@ a_search [digital_clk_ref digital_rst_n digital_clk_div]
 + [digital_band3 digital_band2 digital_band1 digital_band0 digital_busy digital_done digital_fail] search
 a_drive [digital_band3 digital_band2 digital_band1 digital_band0 digital_busy digital_done digital_fail]
 + [band3_src band2_src band1_src band0_src busy done fail] rail
-.model half_supply adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
-.model rail dac_bridge (out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
+.model half_supply adc_bridge (in_low={{supply/2}} in_high={{supply/2}} rise_delay=10p fall_delay=10p)
+.model rail dac_bridge (out_low=0 out_high={{supply}} out_undef={{supply/2}} t_rise=50p t_fall=50p)
 .model search d_cosim (simulation="ivlng" delay=10p sim_args=["./lcvco_search.vvp" "+target={TARGET}"])
 
 * band pins through the logic's output resistance
@@ -73,7 +73,7 @@ def search_control():
 def reach_control():
     return "\n".join([
         "save tank_p tank_n",
-        f"tran 2p {REACH_STOP * 1e9:g}n 0 2p",
+        f"tran {STEP} {REACH_STOP * 1e9:g}n 0 {STEP}",
         "wrdata reach.txt v(tank_p) v(tank_n)",
     ])
 

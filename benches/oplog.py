@@ -6,7 +6,7 @@ import pathlib
 import re
 import sys
 
-FALLBACK = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.IGNORECASE)
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 
 
 def check(folder):

@@ -12,6 +12,7 @@ carrier over the tank's own noise), with gamma = 2/3.
 """
 import os
 import pathlib
+import re
 import sys
 
 import numpy
@@ -29,8 +30,10 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     oplog.check(folder)
 
-    _, tail = measure.read_columns(folder / "itail.txt", 2)
-    current = float(tail[-1])
+    found = re.findall(r"(?m)^itail_a = (\S+)$", (folder / "run.log").read_text(errors="replace"))
+    if len(found) != 1:
+        raise measure.MeasureError("run.log holds no single itail_a line")
+    current = float(found[0])
     freq, impedance = measure.read_columns(folder / "tank.txt", 2)
     centre, resistance, quality = measure.resonance(freq, impedance)
     freq, density = measure.read_columns(folder / "noise.txt", 2)

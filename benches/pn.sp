@@ -5,6 +5,8 @@
 * The core is held off (sources on vss), so it adds its junction and overlap
 * capacitance to the tank but no negative conductance to the loss.
 
+.include ../spice/lcvco_ind.spice
+
 * tank near 1.25 GHz at 0.9 V
 xind  tank_p tank_n 0 lcvco_ind
 xcore tank_p tank_n 0 lcvco_core
@@ -22,7 +24,7 @@ v_tail_hold  tail_hold 0 1.0
 h_sense sense 0 v_tail_sense 1
 
 * supply, bias and pins
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} ac 0
 v_tune_source vtune_in 0 0.9
 rtune vtune_in vtune 1k
 ibias_s ibias 0 100u
@@ -41,8 +43,8 @@ r_band0 0 band0 1k
 set num_threads=1
 set wr_singlescale
 op
-let itail = -i(v_tail_sense)
-wrdata itail.txt itail
+let itail_a = i(v_tail_sense)
+echo "itail_a = $&itail_a"
 ac lin 2001 0.8g 1.8g
 let zdiff = mag(v(tank_p) - v(tank_n))
 wrdata tank.txt zdiff

@@ -7,9 +7,9 @@ import measure
 import spicerun
 
 BANDS = (0, 15)
-STEP = "2p"
-STOP = 60e-9
-MEASURE_FROM = 40e-9
+STEP = "10p"
+STOP = 45e-9
+MEASURE_FROM = 30e-9
 
 
 def main():

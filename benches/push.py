@@ -10,9 +10,9 @@ BANDS = range(16)
 SUPPLY_RANGE = (1.71, 1.89)
 SUPPLY_STEP = 0.1
 
-STEP = "2p"
-STOP = 60e-9
-MEASURE_FROM = 40e-9
+STEP = "10p"
+STOP = 45e-9
+MEASURE_FROM = 30e-9
 
 
 def supplies(vdd):
@@ -25,7 +25,8 @@ def control(levels):
     lines = ["save tank_p tank_n"]
     for index, level in enumerate(levels):
         lines += [
-            f"alter vsupply dc={level}",
+            f"alterparam supply={level}",
+            "reset",
             f"tran {STEP} {STOP * 1e9:g}n 0 {STEP}",
             f"wrdata supply{index}.txt v(tank_p) v(tank_n)",
             "destroy all",

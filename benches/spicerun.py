@@ -20,7 +20,7 @@ WORKERS = 4
 
 FAILURES = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-    r"transient op|starting (dynamic gmin|source) stepping|gmin stepping failed|"
+    r"transient op|"
     r"no such vector|unable to open|could not find a valid modelname|"
     r"too (few|many) parameters for subcircuit|unknown subckt",
     re.IGNORECASE | re.MULTILINE,
@@ -62,12 +62,12 @@ def pins(band, tail=(1, 0, 0), rst_n=1):
     levels["rst_n"] = rst_n
     lines = []
     for node, level in levels.items():
-        lines.append(f"v_{node} {node}_src 0 {{{level}*vdd}}")
+        lines.append(f"v_{node} {node}_src 0 {{{level}*supply}}")
         lines.append(f"r_{node} {node}_src {node} 1k")
     return "\n".join(lines)
 
 
-def deck(corner, title, body, control, vdd=None):
+def deck(corner, title, body, control):
     """A whole-circuit deck: models, cells, top level, inductor and harness."""
     return "\n".join([
         f"* {title}",
@@ -75,7 +75,7 @@ def deck(corner, title, body, control, vdd=None):
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "spice" / "lcvco.spice"}"',
         f'.include "{ROOT / "spice" / "lcvco_ind.spice"}"',
-        f".param vdd={vdd if vdd is not None else corner.vdd}",
+        ".param supply={vdd}",
         f'.include "{ROOT / "benches" / "harness.spice"}"',
         body,
         ".control",

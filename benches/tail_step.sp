@@ -1,15 +1,7 @@
-* tail_step: tail code step against the filtered gate line
+* tail code step bench
 *----------------------------------------------------------------------
 * tail_step.sp  tail code step and gate line disturbance
 *----------------------------------------------------------------------
-
-*---- corner (replaceable) ---------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-*---- netlists (replaceable) -------------------------------------------
-.include lcvco_tail.spice
-*---- end of replaceable lines -----------------------------------------
 
 .options num_threads=1
 

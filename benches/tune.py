@@ -13,9 +13,9 @@ VTUNE = [round(0.3 + 0.1 * step, 2) for step in range(13)]
 SERVED = (0.95e9, 1.35e9)
 
 # Transient of one point
-STEP = "2p"
-STOP = 60e-9
-MEASURE_FROM = 40e-9
+STEP = "10p"
+STOP = 45e-9
+MEASURE_FROM = 30e-9
 
 # Step case: one band is stepped 0.8 to 0.9 V and waits five slice-bias time constants
 STEP_BAND = 7
@@ -23,11 +23,14 @@ STEP_AT = 20e-9
 STEP_STOP = 120e-9
 
 
+# Each point is re-read with alterparam and reset, because an operating point
+# taken from the previous transient's state can land on a false solution.
 def point_control(points):
     lines = ["save tank_p tank_n"]
     for index, vtune in enumerate(points):
         lines += [
-            f"alter v_tune_source dc={vtune}",
+            f"alterparam tune_level={vtune}",
+            "reset",
             f"tran {STEP} {STOP * 1e9:g}n 0 {STEP}",
             f"wrdata point{index:02d}.txt v(tank_p) v(tank_n)",
             "destroy all",
@@ -51,7 +54,7 @@ def main():
     for band in BANDS:
         folder = corner.folder / f"band{band:02d}"
         folder.mkdir(exist_ok=True)
-        body = spicerun.pins(band) + "\nv_tune_source vtune_in 0 0.9"
+        body = spicerun.pins(band) + "\n.param tune_level=0.9\nv_tune_source vtune_in 0 {tune_level}"
         (folder / "tune.sp").write_text(spicerun.deck(corner, f"tune band {band}", body, point_control(VTUNE)))
         jobs.append((folder / "tune.sp", [f"point{index:02d}.txt" for index in range(len(VTUNE))]))
 
