@@ -12,10 +12,14 @@ import spicerun
 TARGET = 158
 LOGIC = spicerun.ROOT / "build" / "rtl" / "lcvco_search.vvp"
 
-# Search run
+# Search run, and the power-up case in which the supply ramps for 1 us and
+# rst_n is released at 2 us
 STEP = "10p"
 RELEASE = 200e-9
 STOP = 2000e-9
+RAMP = "1u"
+RAMP_RELEASE = 2000e-9
+RAMP_STOP = 3800e-9
 RATIO_WINDOW = 200e-9
 REFERENCE_PERIOD = 8e-9
 
@@ -24,12 +28,14 @@ REACH = {0.4: "f_0v4_ghz", 1.4: "f_1v4_ghz"}
 REACH_STOP = 45e-9
 REACH_FROM = 30e-9
 
-SEARCH = f"""
+
+def search_circuit(release):
+    return f"""
 * reference clock and reset, 100 ps edges
 v_clk_ref clk_ref_src 0 pulse(0 {{supply}} 3n 100p 100p {REFERENCE_PERIOD / 2 * 1e9 - 0.1:g}n {REFERENCE_PERIOD * 1e9:g}n)
 r_clk_ref clk_ref_src clk_ref 200
 c_clk_ref clk_ref 0 10f
-v_rst_n rst_n_src 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.1:g}n {{supply}})
+v_rst_n rst_n_src 0 pwl(0 0 {release * 1e9:g}n 0 {release * 1e9 + 0.1:g}n {{supply}})
 r_rst_n rst_n_src rst_n 200
 
 * tail code 3'b100
@@ -62,10 +68,10 @@ c_fail fail 0 10f
 """
 
 
-def search_control():
+def search_control(stop):
     return "\n".join([
         "save tank_p tank_n clk_div4 band0 band1 band2 band3 done fail rst_n",
-        f"tran {STEP} {STOP * 1e9:g}n 0 {STEP}",
+        f"tran {STEP} {stop * 1e9:g}n 0 {STEP}",
         "wrdata search.txt v(tank_p) v(tank_n) v(clk_div4) v(band3) v(band2) v(band1) v(band0) v(done) v(fail) v(rst_n)",
     ])
 
@@ -78,16 +84,9 @@ def reach_control():
     ])
 
 
-def rising(time, value, level):
-    """First time value rises through level."""
-    edges = measure.crossings(time, value, level)
-    if edges.size == 0:
-        raise measure.MeasureError("the signal never rises")
-    return float(edges[0])
-
-
-def main():
+def main(ramp=False):
     corner = spicerun.Corner()
+    release, stop = (RAMP_RELEASE, RAMP_STOP) if ramp else (RELEASE, STOP)
     if not LOGIC.is_file():
         raise spicerun.RunError(f"{LOGIC} is missing: run make rtl")
     half = corner.vdd / 2
@@ -99,7 +98,9 @@ def main():
     if link.is_symlink() or link.exists():
         link.unlink()
     os.symlink(LOGIC, link)
-    (folder / "cal.sp").write_text(spicerun.deck(corner, "band search from reset", SEARCH, search_control()))
+    title = "band search after a supply ramp" if ramp else "band search from reset"
+    deck = spicerun.deck(corner, title, search_circuit(release), search_control(stop), ramp=RAMP if ramp else None)
+    (folder / "cal.sp").write_text(deck)
     cpu = spicerun.run_all([(folder / "cal.sp", ["search.txt"])])
 
     columns = measure.read_columns(folder / "search.txt", 11)
@@ -108,18 +109,19 @@ def main():
     differential = tank_p - tank_n
 
     # start-up before the release
-    early = time <= RELEASE
-    ends, amplitudes = measure.envelope(time[early], differential[early], REFERENCE_PERIOD / 4)
-    spicerun.figure("startup_ns", measure.settle_time(0.0, ends, amplitudes) * 1e9)
+    if not ramp:
+        early = time <= release
+        ends, amplitudes = measure.envelope(time[early], differential[early], REFERENCE_PERIOD / 4)
+        spicerun.figure("startup_ns", measure.settle_time(0.0, ends, amplitudes) * 1e9)
 
     # search
-    released = rising(time, rst_n, half)
-    finished = rising(time, done, half)
+    released = measure.first_rise(time, rst_n, half)
+    finished = measure.first_rise(time, done, half)
     spicerun.figure("search_ns", (finished - released) * 1e9)
     band = sum(int(bit[-1] > half) << (3 - index) for index, bit in enumerate(bits))
     spicerun.figure("band", band)
     spicerun.figure("failed", int(fail[-1] > half))
-    changed = [rising(time, bit, half) for bit in bits if bit.max() > half]
+    changed = [measure.first_rise(time, bit, half) for bit in bits if bit.max() > half]
     spicerun.figure("first_trial_ns", (min(changed) - released) * 1e9 if changed else numpy.nan)
 
     # divided output after the search
@@ -132,6 +134,9 @@ def main():
     spicerun.figure("fdiv_mhz", output / 1e6)
     spicerun.figure("div_ratio", tank / output)
     spicerun.figure("f_0v9_ghz", tank / 1e9)
+    if ramp:
+        spicerun.figure("cpu_s", cpu)
+        return
 
     # searched band at the ends of the reach
     jobs = []
@@ -152,7 +157,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(ramp="--ramp" in sys.argv[1:])
     except (measure.MeasureError, spicerun.RunError) as error:
         spicerun.fail(str(error))
     sys.exit(0)

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * harness.spice    whole-circuit test fixture
 * ----------------------------------------------------------------------------
-* Expects the parameter supply, the nodes vtune_in, band0..band3, tail0..tail2
-* and rst_n driven by the bench, and the subcircuits lcvco and lcvco_ind.
+* Expects the parameters supply, supply_start and ramp_time, the nodes
+* vtune_in, band0..band3, tail0..tail2 and rst_n driven by the bench, and the
+* subcircuits lcvco and lcvco_ind.
 
 * device under test
 xdut vdd 0 tank_p tank_n vtune ibias rst_n tail2 tail1 tail0
@@ -10,7 +11,7 @@ xdut vdd 0 tank_p tank_n vtune ibias rst_n tail2 tail1 tail0
 xind tank_p tank_n 0 lcvco_ind
 
 * supply and bias
-vsupply  vdd      0     {supply}
+vsupply  vdd      0     pwl(0 {supply_start} {ramp_time} {supply})
 rtune    vtune_in vtune 1k
 ibias_s  ibias    0     100u
 rbias    ibias    0     1meg

@@ -63,6 +63,14 @@ def crossings(time, value, level=0.0, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def first_rise(time, value, level):
+    """First time value rises through level."""
+    edges = crossings(time, value, level)
+    if edges.size == 0:
+        raise MeasureError("the signal never rises through the level")
+    return float(edges[0])
+
+
 def frequency(time, value, start=0.0, level=0.0, periods=4):
     """Mean frequency over the whole periods between rising crossings after start."""
     time = numpy.asarray(time, float)

@@ -67,8 +67,11 @@ def pins(band, tail=(1, 0, 0), rst_n=1):
     return "\n".join(lines)
 
 
-def deck(corner, title, body, control):
-    """A whole-circuit deck: models, cells, top level, inductor and harness."""
+def deck(corner, title, body, control, ramp=None):
+    """A whole-circuit deck: models, cells, top level, inductor and harness.
+
+    With ramp (a time such as "1u"), the supply rises from 0 V over that time.
+    """
     return "\n".join([
         f"* {title}",
         f'.include "{corner.header}"',
@@ -76,6 +79,7 @@ def deck(corner, title, body, control):
         f'.include "{ROOT / "spice" / "lcvco.spice"}"',
         f'.include "{ROOT / "spice" / "lcvco_ind.spice"}"',
         ".param supply={vdd}",
+        f".param supply_start=0 ramp_time={ramp}" if ramp else ".param supply_start={supply} ramp_time=1p",
         f'.include "{ROOT / "benches" / "harness.spice"}"',
         body,
         ".control",

@@ -29,6 +29,14 @@ def test_frequency_of_a_sine():
     assert measure.frequency(time, value) == pytest.approx(1.25e9, rel=1e-4)
 
 
+def test_first_rise_of_a_step():
+    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    done = numpy.array([0.0, 0.0, 1.8, 1.8, 0.0])
+    assert measure.first_rise(time, done, 0.9) == pytest.approx(1.5e-9)
+    with pytest.raises(MeasureError):
+        measure.first_rise(time, 1.8 - done, 2.0)
+
+
 def test_frequency_is_not_half_or_double():
     time, value = sine(0.95e9)
     found = measure.frequency(time, value, start=2e-9)
@@ -71,6 +79,16 @@ def test_settle_time_of_a_rising_envelope():
     amplitude = 1 - numpy.exp(-ends / 20e-9)
     found = measure.settle_time(0.0, ends, amplitude)
     assert found == pytest.approx(-20e-9 * math.log(1 - 0.9 * amplitude[-1]), abs=1.1e-9)
+
+
+def test_envelope_follows_a_growing_sine():
+    time = numpy.arange(0, 40e-9, 2e-12)
+    value = (1 - numpy.exp(-time / 5e-9)) * numpy.sin(2 * math.pi * 1.25e9 * time)
+    ends, amplitudes = measure.envelope(time, value, 0.8e-9)
+    assert amplitudes[-1] == pytest.approx(2.0, rel=1e-3)
+    assert amplitudes[0] < 0.5
+    with pytest.raises(MeasureError):
+        measure.envelope(time[:10], value[:10], 0.8e-9)
 
 
 def test_time_must_increase():
