@@ -12,7 +12,7 @@ LEAVES   := lcvco_core lcvco_band lcvco_var lcvco_tail lcvco_cml lcvco_lvl lcvco
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL      := rtl/lcvco_search.sv rtl/lcvco_search_cosim.sv
 
-.PHONY: all setup tools netlists rtl typical test unit logic signoff var-cv ramp clean
+.PHONY: all setup tools schematics netlists rtl typical test unit logic signoff var-cv ramp clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -32,6 +32,12 @@ tools:
 # ----------------------------------------------------------------------------
 # Netlists and logic
 # ----------------------------------------------------------------------------
+
+# The leaf sheets are typed out by two scripts and committed, so netlists does
+# not depend on this target. Rerun it after changing a size in a script.
+schematics:
+	$(PYTHON) xschem/tank_leaves.py
+	$(PYTHON) xschem/chain_leaves.py
 
 netlists: $(NETLISTS)
 

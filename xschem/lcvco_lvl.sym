@@ -1,0 +1,35 @@
+v {xschem version=3.4.5 file_version=1.2
+* ------------------------------------------------------------------
+* lcvco_lvl.sym    symbol of lcvco_lvl
+* ------------------------------------------------------------------
+* Typed out by xschem/chain_leaves.py. Edit the script and rerun it, not this file.
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=in_p dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=in_n dir=in}
+B 5 97.5 -32.5 102.5 -27.5 {name=out dir=out}
+B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=vss dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {in_p} -75 -36 0 0 0.2 0.2 {}
+L 4 -100 -10 -80 -10 {}
+T {in_n} -75 -16 0 0 0.2 0.2 {}
+L 4 80 -30 100 -30 {}
+T {out} 75 -36 0 1 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+T {vdd} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {vss} -75 24 0 0 0.2 0.2 {}
+T {@symname} 0 -80 0 0 0.3 0.3 {hcenter=true}
+T {@name} 85 -70 0 0 0.2 0.2 {}
