@@ -33,14 +33,17 @@ module lcvco_search (
     localparam int FLOOR        = 16;
     localparam int RETRIES      = 4;
 
-    // Step 0 of a measurement follows the decision, step 1 clears the
-    // counters and the window opens at step 3, so the band has 3 cycles to
-    // settle before counting starts.
+    // Step 0 of a measurement follows the decision and step 1 clears the
+    // counters. A trial opens its window at step 7, not 3, because a bit
+    // cleared by the last decision leaves its plates to rise through their
+    // pull resistors, which takes about 50 ns, and the tank runs slow until
+    // then.
 
-    localparam int CLEAR_STEP   = 1;
-    localparam int WINDOW_STEP  = 3;
-    localparam int CHECK_LAST   = WINDOW_STEP + CHECK_WINDOW + CHECK_STOP - 1;
-    localparam int TRIAL_LAST   = WINDOW_STEP + TRIAL_WINDOW + TRIAL_STOP - 1;
+    localparam int CLEAR_STEP         = 1;
+    localparam int CHECK_WINDOW_STEP  = 3;
+    localparam int TRIAL_WINDOW_STEP  = 7;
+    localparam int CHECK_LAST         = CHECK_WINDOW_STEP + CHECK_WINDOW + CHECK_STOP - 1;
+    localparam int TRIAL_LAST         = TRIAL_WINDOW_STEP + TRIAL_WINDOW + TRIAL_STOP - 1;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -246,11 +249,11 @@ module lcvco_search (
             count_clear_n <= !(((state_next == CHECK) || (state_next == TRIAL))
                                && (step_next == 6'(CLEAR_STEP)));
             window        <= ((state_next == CHECK)
-                              && (step_next >= 6'(WINDOW_STEP))
-                              && (step_next <  6'(WINDOW_STEP + CHECK_WINDOW)))
+                              && (step_next >= 6'(CHECK_WINDOW_STEP))
+                              && (step_next <  6'(CHECK_WINDOW_STEP + CHECK_WINDOW)))
                           || ((state_next == TRIAL)
-                              && (step_next >= 6'(WINDOW_STEP))
-                              && (step_next <  6'(WINDOW_STEP + TRIAL_WINDOW)));
+                              && (step_next >= 6'(TRIAL_WINDOW_STEP))
+                              && (step_next <  6'(TRIAL_WINDOW_STEP + TRIAL_WINDOW)));
         end
     end
 

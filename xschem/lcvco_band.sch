@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1620 -200 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {units
 0.29 pF differential each when on
 Switch W trades on-state Q against the off residue.
-The 60 kOhm plate pulls load the tank when off and settle in about 30 ns.} 100 -40 0 0 0.3 0.3 {}
+The 30 kOhm plate pulls load the tank when off, and a cleared bit settles in about 50 ns.} 100 -40 0 0 0.3 0.3 {}
 T {bit 0} 100 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 140 0 0 {name=CU0P model=cap_mim_m3_1 W=17.4 L=17.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 110 0 1 {name=l75 sig_type=std_logic lab=tank_p}
@@ -131,11 +131,11 @@ C {devices/lab_pin.sym} 320 230 0 1 {name=l79 sig_type=std_logic lab=bot0_p}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l80 sig_type=std_logic lab=gate0}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l81 sig_type=std_logic lab=bot0_n}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 200 0 0 {name=RP0P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 200 0 0 {name=RP0P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l83 sig_type=std_logic lab=bot0_p}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l84 sig_type=std_logic lab=plate0}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 340 0 0 {name=RP0N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 340 0 0 {name=RP0N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 310 0 1 {name=l86 sig_type=std_logic lab=bot0_n}
 C {devices/lab_pin.sym} 440 370 0 1 {name=l87 sig_type=std_logic lab=plate0}
 C {devices/lab_pin.sym} 420 340 0 0 {name=l88 sig_type=std_logic lab=vss}
@@ -151,11 +151,11 @@ C {devices/lab_pin.sym} 780 230 0 1 {name=l93 sig_type=std_logic lab=bot1_p}
 C {devices/lab_pin.sym} 740 260 0 0 {name=l94 sig_type=std_logic lab=gate1}
 C {devices/lab_pin.sym} 780 290 0 1 {name=l95 sig_type=std_logic lab=bot1_n}
 C {devices/lab_pin.sym} 780 260 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RP1P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RP1P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l97 sig_type=std_logic lab=bot1_p}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l98 sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RP1N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 340 0 0 {name=RP1N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 310 0 1 {name=l100 sig_type=std_logic lab=bot1_n}
 C {devices/lab_pin.sym} 900 370 0 1 {name=l101 sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 880 340 0 0 {name=l102 sig_type=std_logic lab=vss}
@@ -171,11 +171,11 @@ C {devices/lab_pin.sym} 1240 230 0 1 {name=l107 sig_type=std_logic lab=bot2_p}
 C {devices/lab_pin.sym} 1200 260 0 0 {name=l108 sig_type=std_logic lab=gate1}
 C {devices/lab_pin.sym} 1240 290 0 1 {name=l109 sig_type=std_logic lab=bot2_n}
 C {devices/lab_pin.sym} 1240 260 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 200 0 0 {name=RP2P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 200 0 0 {name=RP2P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 170 0 1 {name=l111 sig_type=std_logic lab=bot2_p}
 C {devices/lab_pin.sym} 1360 230 0 1 {name=l112 sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 1340 200 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 340 0 0 {name=RP2N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 340 0 0 {name=RP2N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 310 0 1 {name=l114 sig_type=std_logic lab=bot2_n}
 C {devices/lab_pin.sym} 1360 370 0 1 {name=l115 sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 1340 340 0 0 {name=l116 sig_type=std_logic lab=vss}
@@ -191,11 +191,11 @@ C {devices/lab_pin.sym} 1700 230 0 1 {name=l121 sig_type=std_logic lab=bot3_p}
 C {devices/lab_pin.sym} 1660 260 0 0 {name=l122 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 1700 290 0 1 {name=l123 sig_type=std_logic lab=bot3_n}
 C {devices/lab_pin.sym} 1700 260 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 200 0 0 {name=RP3P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 200 0 0 {name=RP3P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l125 sig_type=std_logic lab=bot3_p}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l126 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 340 0 0 {name=RP3N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 340 0 0 {name=RP3N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 310 0 1 {name=l128 sig_type=std_logic lab=bot3_n}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l129 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 1800 340 0 0 {name=l130 sig_type=std_logic lab=vss}
@@ -211,11 +211,11 @@ C {devices/lab_pin.sym} 2160 230 0 1 {name=l135 sig_type=std_logic lab=bot4_p}
 C {devices/lab_pin.sym} 2120 260 0 0 {name=l136 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 2160 290 0 1 {name=l137 sig_type=std_logic lab=bot4_n}
 C {devices/lab_pin.sym} 2160 260 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2280 200 0 0 {name=RP4P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2280 200 0 0 {name=RP4P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2280 170 0 1 {name=l139 sig_type=std_logic lab=bot4_p}
 C {devices/lab_pin.sym} 2280 230 0 1 {name=l140 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 2260 200 0 0 {name=l141 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2280 340 0 0 {name=RP4N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2280 340 0 0 {name=RP4N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2280 310 0 1 {name=l142 sig_type=std_logic lab=bot4_n}
 C {devices/lab_pin.sym} 2280 370 0 1 {name=l143 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 2260 340 0 0 {name=l144 sig_type=std_logic lab=vss}
@@ -231,11 +231,11 @@ C {devices/lab_pin.sym} 2620 230 0 1 {name=l149 sig_type=std_logic lab=bot5_p}
 C {devices/lab_pin.sym} 2580 260 0 0 {name=l150 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 2620 290 0 1 {name=l151 sig_type=std_logic lab=bot5_n}
 C {devices/lab_pin.sym} 2620 260 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2740 200 0 0 {name=RP5P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2740 200 0 0 {name=RP5P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2740 170 0 1 {name=l153 sig_type=std_logic lab=bot5_p}
 C {devices/lab_pin.sym} 2740 230 0 1 {name=l154 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 2720 200 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2740 340 0 0 {name=RP5N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2740 340 0 0 {name=RP5N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2740 310 0 1 {name=l156 sig_type=std_logic lab=bot5_n}
 C {devices/lab_pin.sym} 2740 370 0 1 {name=l157 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 2720 340 0 0 {name=l158 sig_type=std_logic lab=vss}
@@ -251,11 +251,11 @@ C {devices/lab_pin.sym} 3080 230 0 1 {name=l163 sig_type=std_logic lab=bot6_p}
 C {devices/lab_pin.sym} 3040 260 0 0 {name=l164 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 3080 290 0 1 {name=l165 sig_type=std_logic lab=bot6_n}
 C {devices/lab_pin.sym} 3080 260 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3200 200 0 0 {name=RP6P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3200 200 0 0 {name=RP6P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 170 0 1 {name=l167 sig_type=std_logic lab=bot6_p}
 C {devices/lab_pin.sym} 3200 230 0 1 {name=l168 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 3180 200 0 0 {name=l169 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3200 340 0 0 {name=RP6N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3200 340 0 0 {name=RP6N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 310 0 1 {name=l170 sig_type=std_logic lab=bot6_n}
 C {devices/lab_pin.sym} 3200 370 0 1 {name=l171 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 3180 340 0 0 {name=l172 sig_type=std_logic lab=vss}
@@ -271,11 +271,11 @@ C {devices/lab_pin.sym} 3540 230 0 1 {name=l177 sig_type=std_logic lab=bot7_p}
 C {devices/lab_pin.sym} 3500 260 0 0 {name=l178 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 3540 290 0 1 {name=l179 sig_type=std_logic lab=bot7_n}
 C {devices/lab_pin.sym} 3540 260 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3660 200 0 0 {name=RP7P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3660 200 0 0 {name=RP7P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3660 170 0 1 {name=l181 sig_type=std_logic lab=bot7_p}
 C {devices/lab_pin.sym} 3660 230 0 1 {name=l182 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 3640 200 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3660 340 0 0 {name=RP7N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3660 340 0 0 {name=RP7N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3660 310 0 1 {name=l184 sig_type=std_logic lab=bot7_n}
 C {devices/lab_pin.sym} 3660 370 0 1 {name=l185 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 3640 340 0 0 {name=l186 sig_type=std_logic lab=vss}
@@ -291,11 +291,11 @@ C {devices/lab_pin.sym} 320 590 0 1 {name=l191 sig_type=std_logic lab=bot8_p}
 C {devices/lab_pin.sym} 280 620 0 0 {name=l192 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 320 650 0 1 {name=l193 sig_type=std_logic lab=bot8_n}
 C {devices/lab_pin.sym} 320 620 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 560 0 0 {name=RP8P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 560 0 0 {name=RP8P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 530 0 1 {name=l195 sig_type=std_logic lab=bot8_p}
 C {devices/lab_pin.sym} 440 590 0 1 {name=l196 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 420 560 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 700 0 0 {name=RP8N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 700 0 0 {name=RP8N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 670 0 1 {name=l198 sig_type=std_logic lab=bot8_n}
 C {devices/lab_pin.sym} 440 730 0 1 {name=l199 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l200 sig_type=std_logic lab=vss}
@@ -311,11 +311,11 @@ C {devices/lab_pin.sym} 780 590 0 1 {name=l205 sig_type=std_logic lab=bot9_p}
 C {devices/lab_pin.sym} 740 620 0 0 {name=l206 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 780 650 0 1 {name=l207 sig_type=std_logic lab=bot9_n}
 C {devices/lab_pin.sym} 780 620 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 560 0 0 {name=RP9P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 560 0 0 {name=RP9P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l209 sig_type=std_logic lab=bot9_p}
 C {devices/lab_pin.sym} 900 590 0 1 {name=l210 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 880 560 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=RP9N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=RP9N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 670 0 1 {name=l212 sig_type=std_logic lab=bot9_n}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l213 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l214 sig_type=std_logic lab=vss}
@@ -331,11 +331,11 @@ C {devices/lab_pin.sym} 1240 590 0 1 {name=l219 sig_type=std_logic lab=bot10_p}
 C {devices/lab_pin.sym} 1200 620 0 0 {name=l220 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 1240 650 0 1 {name=l221 sig_type=std_logic lab=bot10_n}
 C {devices/lab_pin.sym} 1240 620 0 1 {name=l222 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 560 0 0 {name=RP10P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 560 0 0 {name=RP10P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 530 0 1 {name=l223 sig_type=std_logic lab=bot10_p}
 C {devices/lab_pin.sym} 1360 590 0 1 {name=l224 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 1340 560 0 0 {name=l225 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 700 0 0 {name=RP10N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 700 0 0 {name=RP10N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 670 0 1 {name=l226 sig_type=std_logic lab=bot10_n}
 C {devices/lab_pin.sym} 1360 730 0 1 {name=l227 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 1340 700 0 0 {name=l228 sig_type=std_logic lab=vss}
@@ -351,11 +351,11 @@ C {devices/lab_pin.sym} 1700 590 0 1 {name=l233 sig_type=std_logic lab=bot11_p}
 C {devices/lab_pin.sym} 1660 620 0 0 {name=l234 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 1700 650 0 1 {name=l235 sig_type=std_logic lab=bot11_n}
 C {devices/lab_pin.sym} 1700 620 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 560 0 0 {name=RP11P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 560 0 0 {name=RP11P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 530 0 1 {name=l237 sig_type=std_logic lab=bot11_p}
 C {devices/lab_pin.sym} 1820 590 0 1 {name=l238 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 1800 560 0 0 {name=l239 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 700 0 0 {name=RP11N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 700 0 0 {name=RP11N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l240 sig_type=std_logic lab=bot11_n}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l241 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 1800 700 0 0 {name=l242 sig_type=std_logic lab=vss}
@@ -371,11 +371,11 @@ C {devices/lab_pin.sym} 2160 590 0 1 {name=l247 sig_type=std_logic lab=bot12_p}
 C {devices/lab_pin.sym} 2120 620 0 0 {name=l248 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 2160 650 0 1 {name=l249 sig_type=std_logic lab=bot12_n}
 C {devices/lab_pin.sym} 2160 620 0 1 {name=l250 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2280 560 0 0 {name=RP12P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2280 560 0 0 {name=RP12P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2280 530 0 1 {name=l251 sig_type=std_logic lab=bot12_p}
 C {devices/lab_pin.sym} 2280 590 0 1 {name=l252 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 2260 560 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2280 700 0 0 {name=RP12N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2280 700 0 0 {name=RP12N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2280 670 0 1 {name=l254 sig_type=std_logic lab=bot12_n}
 C {devices/lab_pin.sym} 2280 730 0 1 {name=l255 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 2260 700 0 0 {name=l256 sig_type=std_logic lab=vss}
@@ -391,11 +391,11 @@ C {devices/lab_pin.sym} 2620 590 0 1 {name=l261 sig_type=std_logic lab=bot13_p}
 C {devices/lab_pin.sym} 2580 620 0 0 {name=l262 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 2620 650 0 1 {name=l263 sig_type=std_logic lab=bot13_n}
 C {devices/lab_pin.sym} 2620 620 0 1 {name=l264 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2740 560 0 0 {name=RP13P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2740 560 0 0 {name=RP13P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2740 530 0 1 {name=l265 sig_type=std_logic lab=bot13_p}
 C {devices/lab_pin.sym} 2740 590 0 1 {name=l266 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 2720 560 0 0 {name=l267 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2740 700 0 0 {name=RP13N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2740 700 0 0 {name=RP13N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2740 670 0 1 {name=l268 sig_type=std_logic lab=bot13_n}
 C {devices/lab_pin.sym} 2740 730 0 1 {name=l269 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 2720 700 0 0 {name=l270 sig_type=std_logic lab=vss}
@@ -411,11 +411,11 @@ C {devices/lab_pin.sym} 3080 590 0 1 {name=l275 sig_type=std_logic lab=bot14_p}
 C {devices/lab_pin.sym} 3040 620 0 0 {name=l276 sig_type=std_logic lab=gate3}
 C {devices/lab_pin.sym} 3080 650 0 1 {name=l277 sig_type=std_logic lab=bot14_n}
 C {devices/lab_pin.sym} 3080 620 0 1 {name=l278 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3200 560 0 0 {name=RP14P W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3200 560 0 0 {name=RP14P W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 530 0 1 {name=l279 sig_type=std_logic lab=bot14_p}
 C {devices/lab_pin.sym} 3200 590 0 1 {name=l280 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 3180 560 0 0 {name=l281 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3200 700 0 0 {name=RP14N W=0.35 L=59.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3200 700 0 0 {name=RP14N W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 670 0 1 {name=l282 sig_type=std_logic lab=bot14_n}
 C {devices/lab_pin.sym} 3200 730 0 1 {name=l283 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 3180 700 0 0 {name=l284 sig_type=std_logic lab=vss}

@@ -19,7 +19,7 @@ VAR = {
 }
 
 # Band unit, MIM side and switch
-BAND = dict(side=17.4, switch_w=67, switch_nf=10, pull_l=59.2, mid_l=19.1)
+BAND = dict(side=17.4, switch_w=67, switch_nf=10, pull_l=29.6, mid_l=19.1)
 
 
 # ----------------------------------------------------------------------------
@@ -118,7 +118,7 @@ def band():
 
     # units
     s.text(100, -40, "units\n0.29 pF differential each when on\nSwitch W trades on-state Q against the off residue.\n"
-           "The 60 kOhm plate pulls load the tank when off and settle in about 30 ns.", 0.3)
+           "The 30 kOhm plate pulls load the tank when off, and a cleared bit settles in about 50 ns.", 0.3)
     unit = 0
     for bit in range(4):
         for _ in range(2 ** bit):

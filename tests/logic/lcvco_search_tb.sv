@@ -13,12 +13,12 @@ module lcvco_search_tb;
 
     localparam real REF_NS          = 8.0;
     localparam real WINDOW_NS       = 256.0;
-    localparam int  SEARCH_CYCLES   = 163;
+    localparam int  SEARCH_CYCLES   = 179;
     localparam int  CHECK_CYCLES    = 14;
     localparam int  NO_CLOCK_CYCLES = 71;
     localparam int  BUDGET_CYCLES   = 187;
     localparam int  TIMEOUT_CYCLES  = 400;
-    localparam int  TRIAL_LAST      = 36;
+    localparam int  TRIAL_LAST      = 40;
 
     // ------------------------------------------------------------------------
     // Design and stand-in
