@@ -61,8 +61,10 @@ the fix taken and the run that covers it.
      - The count window is read before the synchronised counters stop.
      - high
      - One two-flop synchroniser per counter on its own edge, read two cycles
-       after the window, 37-cycle trials.
-     - synchroniser structure in the RTL; the logic bench row is pending.
+       after the window. Trials take 41 cycles (179 in all, 1.43 us), because
+       a cleared band bit needs about 50 ns to settle.
+     - synchroniser structure in the RTL, RTL testbench in tests/logic; the
+       logic bench row is pending.
    * - R7
      - The search threshold assumes an even tuning split about 0.9 V, so
        reach_low fails at slow_cold.

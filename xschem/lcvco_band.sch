@@ -34,13 +34,16 @@ C {devices/lab_pin.sym} 280 -230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -200 0 0 {name=l8 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 280 -170 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {bit drivers} 500 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MDP0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bit drivers
+The plate driver scales with the bit's units, because it feeds two
+pull resistors a unit and also drives the gate inverter. A weak one sat near
+its threshold and held a cleared bit's switches on for over 100 ns.} 500 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MDP0 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l11 sig_type=std_logic lab=plate0}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l12 sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MDN0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MDN0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l15 sig_type=std_logic lab=plate0}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l16 sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l17 sig_type=std_logic lab=vss}
@@ -55,12 +58,12 @@ C {devices/lab_pin.sym} 660 -230 0 1 {name=l23 sig_type=std_logic lab=gate0}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l24 sig_type=std_logic lab=plate0}
 C {devices/lab_pin.sym} 660 -170 0 1 {name=l25 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MDP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MDP1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -270 0 1 {name=l27 sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 800 -300 0 0 {name=l28 sig_type=std_logic lab=band1}
 C {devices/lab_pin.sym} 840 -330 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 840 -300 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -200 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -200 0 0 {name=MDN1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -230 0 1 {name=l31 sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 800 -200 0 0 {name=l32 sig_type=std_logic lab=band1}
 C {devices/lab_pin.sym} 840 -170 0 1 {name=l33 sig_type=std_logic lab=vss}
@@ -75,12 +78,12 @@ C {devices/lab_pin.sym} 980 -230 0 1 {name=l39 sig_type=std_logic lab=gate1}
 C {devices/lab_pin.sym} 940 -200 0 0 {name=l40 sig_type=std_logic lab=plate1}
 C {devices/lab_pin.sym} 980 -170 0 1 {name=l41 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 980 -200 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -300 0 0 {name=MDP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -300 0 0 {name=MDP2 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -270 0 1 {name=l43 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l44 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 1160 -330 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 -300 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=MDN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=MDN2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -230 0 1 {name=l47 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 1120 -200 0 0 {name=l48 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 1160 -170 0 1 {name=l49 sig_type=std_logic lab=vss}
@@ -95,12 +98,12 @@ C {devices/lab_pin.sym} 1300 -230 0 1 {name=l55 sig_type=std_logic lab=gate2}
 C {devices/lab_pin.sym} 1260 -200 0 0 {name=l56 sig_type=std_logic lab=plate2}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l57 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -300 0 0 {name=MDP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -300 0 0 {name=MDP3 L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -270 0 1 {name=l59 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 1440 -300 0 0 {name=l60 sig_type=std_logic lab=band3}
 C {devices/lab_pin.sym} 1480 -330 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -300 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -200 0 0 {name=MDN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -200 0 0 {name=MDN3 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -230 0 1 {name=l63 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 1440 -200 0 0 {name=l64 sig_type=std_logic lab=band3}
 C {devices/lab_pin.sym} 1480 -170 0 1 {name=l65 sig_type=std_logic lab=vss}

@@ -108,11 +108,13 @@ def band():
     s.mos("nfet_01v8", "MCM", 260, -200, 20, 5, "vss", "vmid", "vss", "vss", nf=4)
 
     # bit drivers
-    s.text(500, -420, "bit drivers", 0.3)
+    s.text(500, -420, "bit drivers\nThe plate driver scales with the bit's units, because it feeds two\n"
+           "pull resistors a unit and also drives the gate inverter. A weak one sat near\n"
+           "its threshold and held a cleared bit's switches on for over 100 ns.", 0.3)
     for bit in range(4):
         x = 500 + 320 * bit
-        s.mos("pfet_01v8", f"MDP{bit}", x, -300, 2, 0.15, f"plate{bit}", f"band{bit}", "vdd", "vdd")
-        s.mos("nfet_01v8", f"MDN{bit}", x, -200, 1, 0.15, f"plate{bit}", f"band{bit}", "vss", "vss")
+        s.mos("pfet_01v8", f"MDP{bit}", x, -300, 4 * 2 ** bit, 0.15, f"plate{bit}", f"band{bit}", "vdd", "vdd")
+        s.mos("nfet_01v8", f"MDN{bit}", x, -200, 2 * 2 ** bit, 0.15, f"plate{bit}", f"band{bit}", "vss", "vss")
         s.mos("pfet_01v8", f"MGP{bit}", x + 140, -300, 4, 0.15, f"gate{bit}", f"plate{bit}", "vdd", "vdd")
         s.mos("nfet_01v8", f"MGN{bit}", x + 140, -200, 2, 0.15, f"gate{bit}", f"plate{bit}", "vmid", "vss")
 
