@@ -156,8 +156,4 @@ def main(ramp=False):
 
 
 if __name__ == "__main__":
-    try:
-        main(ramp="--ramp" in sys.argv[1:])
-    except (measure.MeasureError, spicerun.RunError) as error:
-        spicerun.fail(str(error))
-    sys.exit(0)
+    spicerun.bench(main, "--ramp" in sys.argv[1:])

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # power.py    supply power in the lowest and highest bands
 # ----------------------------------------------------------------------------
-import sys
 
 import measure
 import spicerun
@@ -32,6 +31,7 @@ def main():
     worst = 0.0
     for band in BANDS:
         time, current, tank_p, tank_n = measure.read_columns(corner.folder / f"band{band:02d}" / "supply.txt", 4)
+        # a silent tank fails here, so its supply current is never taken as power
         measure.frequency(time, tank_p - tank_n, start=MEASURE_FROM)
         power = -measure.average(time, current, start=MEASURE_FROM) * corner.vdd * 1e3
         spicerun.figure(f"band{band:02d}_mw", power)
@@ -41,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicerun.RunError) as error:
-        spicerun.fail(str(error))
-    sys.exit(0)
+    spicerun.bench(main)

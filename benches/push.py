@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # push.py    supply pushing of every band at 0.9 V tuning
 # ----------------------------------------------------------------------------
-import sys
 
 import measure
 import spicerun
@@ -61,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicerun.RunError) as error:
-        spicerun.fail(str(error))
-    sys.exit(0)
+    spicerun.bench(main)

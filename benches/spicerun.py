@@ -131,3 +131,13 @@ def figure(name, value):
 def fail(message):
     print(f"bench failed: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def bench(main, *arguments):
+    """Run a bench's main function; a failed run or measurement fails the bench."""
+    import measure
+
+    try:
+        main(*arguments)
+    except (measure.MeasureError, RunError) as error:
+        fail(str(error))

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # tune.py    tuning curves of every band, whole circuit
 # ----------------------------------------------------------------------------
-import sys
 
 import numpy
 
@@ -118,8 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicerun.RunError) as error:
-        spicerun.fail(str(error))
-    sys.exit(0)
+    spicerun.bench(main)

@@ -168,7 +168,157 @@ the bands about 0.9 V at the three corners, so that the searched band reaches
 5. Electrical characteristics
 =============================
 
-RESULTS
+The figures below are from the schematic, with junction areas and estimated
+wire loads, and none is from an extracted layout. They come from the sign-off
+run of 2026-12-24 (``signoff run signoff/lcvco.toml``), and the cal figures from
+``signoff sim signoff/lcvco.toml cal`` at each corner on the same day after the
+last band-driver change. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.71 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.89 V, 105 C,
+low resistors and capacitors). The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Lowest frequency of all bands, vtune 0.3 to 1.5 V
+     - at most 0.95
+     - 0.871
+     - 0.845
+     - 0.896
+     - GHz
+   * - Highest frequency of all bands, vtune 0.3 to 1.5 V
+     - at least 1.35
+     - 1.703
+     - 1.733
+     - 1.621
+     - GHz
+   * - Least overlap of adjacent bands serving 0.95 to 1.35 GHz
+     - at least 0
+     - 31.7
+     - 26.0
+     - 27.5
+     - MHz
+   * - Kvco max/min over 0.5 to 1.3 V, worst band
+     - at most 3.0
+     - 1.60
+     - 2.63
+     - 2.82
+     -
+   * - Kvco max/min at 0.9 V over the serving bands (stretch)
+     - at most 3.5
+     - 3.11
+     - 3.14
+     - 3.02
+     -
+   * - Least differential swing
+     - at least 0.8
+     - 1.81
+     - 1.98
+     - 1.55
+     - Vpp
+   * - Supply pushing at 0.9 V, worst band
+     - at most 25
+     - 8.2
+     - 9.8
+     - 4.1
+     - MHz/V
+   * - Start-up, operating point to 90 % of swing
+     - at most 300
+     - 6
+     - 4
+     - 6
+     - ns
+   * - Search, reset release to done
+     - at most 1500
+     - 1427
+     - 1427
+     - 1427
+     - ns
+   * - Searched band at 0.4 V
+     - at least 1.25
+     - 1.325
+     - 1.315
+     - 1.304
+     - GHz
+   * - Searched band at 1.4 V
+     - at most 1.25
+     - 1.207
+     - 1.205
+     - 1.206
+     - GHz
+   * - Divided output after the search, 0.9 V
+     - 300 to 325
+     - 315.4
+     - 317.9
+     - 309.6
+     - MHz
+   * - Tank over divided frequency
+     - 3.99 to 4.01
+     - 4.000
+     - 4.000
+     - 4.000
+     -
+   * - Power, worse of band 0 and band 15
+     - at most 20
+     - 13.6
+     -
+     -
+     - mW
+   * - Least band step under mismatch, 30 samples
+     - at least 0
+     - 292.2
+     -
+     -
+     - fF
+   * - Phase noise at 1 MHz from 1.25 GHz, estimate (stretch)
+     - at most -115
+     - -126.2
+     -
+     -
+     - dBc/Hz
+
+The start-up limit is met with a 1 mA, 1 ns kick of the
+tank at the start of the bench, so it shows the growth of the oscillation
+rather than its start from noise. Note that the varactor gate-to-well voltage
+reaches 2.05 V at tt, 2.14 V at slow_cold and 1.94 V at fast_hot at the ends of
+the tuning range, above the 1.8 V rating of pfet_01v8. The amplitude loop that
+comes later must bound the swing.
+
+The figures without a limit are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Varactor C-V midpoint (var_cv bench)
+     - 0.86
+     - 1.00
+     - 0.73
+     - V
+   * - Tail line step when the tail code steps (tail_step bench)
+     - 1.01
+     - 0.84
+     - 1.06
+     - mV
+   * - Stepped against settled tuning point (tune bench)
+     - -0.013
+     - -0.044
+     - 0.037
+     - MHz
+   * - Searched band
+     - 4
+     - 4
+     - 4
+     -
 
 6. Phase noise estimate
 =======================
@@ -184,4 +334,51 @@ noise, with gamma = 2/3.
 7. Verification
 ===============
 
-VERIFICATION
+Every row of the specification is checked by ``signoff run
+signoff/lcvco.toml`` at the three corners. The benches are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Run
+   * - tune
+     - whole circuit, band from pins
+     - each band at vtune 0.3 to 1.5 V in 0.1 V steps, each point from its own
+       operating point, 45 ns transient measured from 30 ns; one point reached
+       by a step from 0.8 V
+   * - push
+     - whole circuit
+     - each band at 0.9 V at two supplies 0.1 V apart inside 1.71 to 1.89 V
+   * - cal
+     - whole circuit and lcvco_search in d_cosim
+     - rst_n released at 200 ns, search, divided output, then the searched
+       band at 0.4 and 1.4 V from their own operating points
+   * - power
+     - whole circuit
+     - bands 0 and 15, supply current averaged in a transient
+   * - band
+     - lcvco_band
+     - AC capacitance of every code, 30 mismatch samples
+   * - pn
+     - tank in band 4, lcvco_tail
+     - .ac tank loss, .noise of the tail, Leeson estimate
+   * - tail_step
+     - lcvco_tail
+     - tail code stepped mid-run
+   * - var_cv
+     - lcvco_var
+     - large-signal C-V at 1.25 GHz and 0.45 V peak
+
+Benches feed vtune through 1 kOhm, ibias from 1 MOhm and 0.5 pF, control pins
+through 1 kOhm (clk_ref and rst_n through 200 Ohm with 100 ps edges), and load
+out_p and out_n with 50 fF and clk_div4 with 20 fF. A run whose log shows
+ngspice's transient operating point fails.
+
+The power-up case (``make ramp``) ramps the supply over 1 us and releases
+rst_n at 2 us. RAMP
+
+The rows not yet built (model, logic bench and flow) and every other open item
+are listed in ``signoff/pending``.

@@ -25,7 +25,45 @@ The datasheet is `doc/datasheet.rst`. Design failures met on the way are in
 
 ## Results
 
-RESULTS
+The table below gives the worst figure of each row over the three corners (tt: 1.8 V, 27 C;
+slow_cold: ss, 1.71 V, -40 C; fast_hot: ff, 1.89 V, 105 C). Every figure is from the schematic,
+with junction areas and estimated wire loads, and none is from an extracted layout, because no
+block is drawn yet. The figures come from `signoff run signoff/lcvco.toml` of 2026-12-24 (tune,
+push, power, band, pn) and from `signoff sim signoff/lcvco.toml cal --corner ...` of the same day
+after the last band-driver change (cal).
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| coverage_low (GHz) | at most 0.95 | 0.871 | 0.845 | 0.896 | met |
+| coverage_high (GHz) | at least 1.35 | 1.703 | 1.733 | 1.621 | met |
+| band_overlap (MHz) | at least 0 | 31.7 | 26.0 | 27.5 | met |
+| kvco_ratio | at most 3.0 | 1.60 | 2.63 | 2.82 | met |
+| kvco_spread (stretch) | at most 3.5 | 3.11 | 3.14 | 3.02 | met |
+| swing (Vpp) | at least 0.8 | 1.81 | 1.98 | 1.55 | met |
+| pushing (MHz/V) | at most 25 | 8.2 | 9.8 | 4.1 | met |
+| startup (ns) | at most 300 | 6 | 4 | 6 | met |
+| search_time (ns) | at most 1500 | 1427 | 1427 | 1427 | met |
+| reach_low, f at 0.4 V (GHz) | at least 1.25 | 1.325 | 1.315 | 1.304 | met |
+| reach_high, f at 1.4 V (GHz) | at most 1.25 | 1.207 | 1.205 | 1.206 | met |
+| function_typical, fdiv (MHz) | 300 to 325 | 315.4 | | | met |
+| function_corners, div_ratio | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | met |
+| power (mW) | at most 20 | 13.6 | | | met |
+| band_monotonic, 30 samples (fF) | at least 0 | 292.2 | | | met |
+| phase_noise, Leeson estimate (dBc/Hz, stretch) | at most -115 | -126.2 | | | met |
+| model_agreement (%) | at most 1.5 | | | | pending: model not built |
+| logic_bench, logic_reset | 0 | | | | pending: logic bench not built |
+| flow_route, flow_setup, flow_hold | 0 | | | | pending: flow not built |
+
+The search ends in band 4 at every corner, with 1.238 to 1.272 GHz at 0.9 V. Its target of 157
+counts (1.227 GHz) was set from the tuning split of each band about 0.9 V, which the tune bench
+prints: reach_low needs a threshold of at least about 1.21 GHz at slow_cold, where the bands tune
+only about 40 MHz upwards from 0.9 V, and reach_high at most about 1.24 GHz at fast_hot, where
+they tune about 33 MHz downwards. Figures
+without a limit, from the same run: the largest varactor gate-to-well voltage (vstress_v) is 2.05 V
+at tt, 2.14 V at slow_cold and 1.94 V at fast_hot, above the 1.8 V rating of the device at the
+edges of the tuning range until the amplitude loop bounds the swing. A tail code step moves the
+filtered tail line by 0.84 to 1.06 mV, and a tuning point reached by a 0.1 V step differs from the
+same point started from its operating point by at most 0.044 MHz.
 
 ## Tools
 
@@ -61,7 +99,22 @@ from `xschem/*_leaves.py`, `make var-cv` runs the varactor C-V bench at the thre
 
 ## CPU time
 
-CPU
+The CPU time of one run of each bench at one corner, on this machine (8 cores), is given below.
+The command benches run up to 4 ngspice processes at once.
+
+| Bench | Corners | CPU a corner | Wall a corner |
+|---|---|---|---|
+| tune | 3 | 1080 to 1100 s | about 4.5 min |
+| push | 3 | 220 to 230 s | about 1 min |
+| cal | 3 | 254 to 294 s | about 4.5 min |
+| power | 3 | 16 s | 10 s |
+| band (30 samples) | tt | 20 s | 4 s |
+| pn | tt | 3 s | 2 s |
+| tail_step | 3 | 2 s | 2 s |
+| var_cv | 3 | 31 s | 30 s |
+
+The whole `signoff run` took 10.5 minutes of wall time (its spec check 626 s), and the whole CI
+(`.ci/run`) CI_TIME.
 
 ## Repository
 
