@@ -12,7 +12,7 @@ LEAVES   := lcvco_core lcvco_band lcvco_var lcvco_tail lcvco_cml lcvco_lvl lcvco
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL      := rtl/lcvco_search.sv rtl/lcvco_search_cosim.sv
 
-.PHONY: all setup tools schematics netlists rtl typical test unit logic signoff var-cv ramp clean
+.PHONY: all setup tools schematics netlists rtl typical test unit logic signoff var-cv ramp plots clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -67,6 +67,12 @@ var-cv: setup all
 
 ramp: setup all
 	signoff sim signoff/lcvco.toml ramp --corner tt
+
+# Tuning plots of the datasheet, from the last signoff run's tune bench.
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) doc/plot_tuning.py $(BUILD)/signoff/lcvco/spec/tune/$$corner/command.log $$corner || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

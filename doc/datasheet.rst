@@ -139,6 +139,46 @@ so they sit at VDD when off and no junction follows the tank below ground.
 Off switch gates sit at a 0.9 V tap, which keeps every gate-drain voltage of
 the switch under 1.8 V.
 
+The large-signal C-V of lcvco_var, driven differentially at 1.25 GHz with
+0.45 V peak on each side, is given in the following table in fF differential.
+It is from the var_cv bench in the sign-off run of 2026-12-24 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (V)
+     - 0.3
+     - 0.5
+     - 0.7
+     - 0.9
+     - 1.1
+     - 1.3
+     - 1.5
+   * - tt
+     - 938
+     - 1007
+     - 1158
+     - 1313
+     - 1452
+     - 1558
+     - 1626
+   * - slow_cold
+     - 917
+     - 910
+     - 1002
+     - 1162
+     - 1333
+     - 1479
+     - 1586
+   * - fast_hot
+     - 1058
+     - 1196
+     - 1330
+     - 1450
+     - 1542
+     - 1603
+     - 1639
+
 4.2 Bias
 --------
 
@@ -289,6 +329,15 @@ reaches 2.05 V at tt, 2.14 V at slow_cold and 1.94 V at fast_hot at the ends of
 the tuning range, above the 1.8 V rating of pfet_01v8. The amplitude loop that
 comes later must bound the swing.
 
+The tuning curves of every band at the three corners are shown below. Each
+plot was made by ``doc/plot_tuning.py`` (``make plots``) from the tune bench
+of the sign-off run of 2026-12-24, on the schematic. The shaded strip is 0.95
+to 1.35 GHz.
+
+.. image:: tuning_tt.png
+.. image:: tuning_slow_cold.png
+.. image:: tuning_fast_hot.png
+
 The figures without a limit are given in the following table.
 
 .. list-table::
@@ -378,7 +427,10 @@ out_p and out_n with 50 fF and clk_div4 with 20 fF. A run whose log shows
 ngspice's transient operating point fails.
 
 The power-up case (``make ramp``) ramps the supply over 1 us and releases
-rst_n at 2 us. RAMP
+rst_n at 2 us. Its run of 2026-12-24 at tt (schematic,
+``signoff sim signoff/lcvco.toml ramp --corner tt``, 424 s of CPU) ended the
+search 1427 ns after the release in band 4 without fail, with 315.4 MHz at
+clk_div4 and a division ratio of 4.000. It was not run at the other corners.
 
 The rows not yet built (model, logic bench and flow) and every other open item
 are listed in ``signoff/pending``.

@@ -56,7 +56,8 @@ the fix taken and the run that covers it.
      - high
      - Tail filter bypassed in reset, count floor with retries and fail,
        benches fail on a transient operating point.
-     - cal bench floor wait, logic test without a clock, ``make ramp``.
+     - cal bench floor wait (first_trial_ns), logic test without a clock,
+       ``make ramp`` (recorded in the datasheet).
    * - R6
      - The count window is read before the synchronised counters stop.
      - high

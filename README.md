@@ -95,7 +95,8 @@ make test       # measurement tests, logic testbench, then signoff run on every 
 
 `.ci/run` calls `make test`. Other targets: `make schematics` types out the leaf sheets again
 from `xschem/*_leaves.py`, `make var-cv` runs the varactor C-V bench at the three corners, and
-`make ramp` runs the search after a 1 us supply ramp with rst_n released at 2 us.
+`make ramp` runs the search after a 1 us supply ramp with rst_n released at 2 us, and `make plots`
+draws the tuning curves of the datasheet from the last sign-off run.
 
 ## CPU time
 
