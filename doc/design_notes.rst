@@ -73,6 +73,17 @@ bit, its bottom plates rise to VDD through the pull resistors and the MIM
 trial window opens 7 clk_ref cycles after the decision instead of 3, which
 takes the search from 163 to 179 cycles (1.43 us).
 
+1.8 Weak plate drivers
+----------------------
+
+With the faster plates of 1.7, the search at slow_cold still ended one band
+high (reach_high missed at 1.263 GHz). Each bit's plate driver was a 2 um
+pfet feeding two 30 kOhm pulls a unit, so for bit 3 it sat near 0.8 V, at the
+threshold of the gate inverter that it also drives, and held the cleared
+switches on for over 100 ns. The plate drivers now scale with the bit's units
+(4 um pfet and 2 um nfet a unit), and the search lands in band 4 at every
+corner.
+
 2. Bias and output chain
 ========================
 

@@ -114,8 +114,9 @@ The command benches run up to 4 ngspice processes at once.
 | tail_step | 3 | 2 s | 2 s |
 | var_cv | 3 | 31 s | 30 s |
 
-The whole `signoff run` took 10.5 minutes of wall time (its spec check 626 s), and the whole CI
-(`.ci/run`) CI_TIME.
+The whole CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-24) took 10 min 34 s of
+wall time and 77 min of CPU, almost all of it in `signoff run` (spec check 625 s). It ended
+`SIGNOFF OPEN` and gave the figures of the table above to the digits shown.
 
 ## Repository
 
