@@ -15,6 +15,8 @@ import re
 import subprocess
 import sys
 
+import measure
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORKERS = 4
 
@@ -135,8 +137,6 @@ def fail(message):
 
 def bench(main, *arguments):
     """Run a bench's main function; a failed run or measurement fails the bench."""
-    import measure
-
     try:
         main(*arguments)
     except (measure.MeasureError, RunError) as error:
