@@ -18,7 +18,9 @@ import sys
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-WORKERS = 4
+# At most four ngspice runs at once; LCVCO_WORKERS lowers it while other work
+# shares the machine
+WORKERS = min(4, int(os.environ.get("LCVCO_WORKERS", "4")))
 
 FAILURES = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
