@@ -65,8 +65,10 @@ typical: setup all
 var-cv: setup all
 	@for corner in $(CORNERS); do signoff sim signoff/lcvco.toml var_cv --corner $$corner || exit 1; done
 
+# Power-up case at every corner, each in its own folder.
 ramp: setup all
-	signoff sim signoff/lcvco.toml ramp --corner tt
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/lcvco.toml ramp --corner $$corner --out $(BUILD)/ramp/$$corner || exit 1; done
 
 # Tuning plots of the datasheet, from the last signoff run's tune bench.
 plots:

@@ -17,11 +17,26 @@ LOGIC = spicerun.ROOT / "build" / "rtl" / "lcvco_search.vvp"
 STEP = "10p"
 RELEASE = 200e-9
 STOP = 2000e-9
-RAMP = "1u"
+RAMP_TIME = 1000e-9
+RAMP = f"{RAMP_TIME * 1e9:g}n"
 RAMP_RELEASE = 2000e-9
 RAMP_STOP = 3800e-9
 RATIO_WINDOW = 200e-9
 REFERENCE_PERIOD = 8e-9
+
+# Seed of 10 uA for 100 ps (1 fC, about 0.3 mV on the tank) in place of the
+# harness kick, so that the start-up grows from close to nothing. In the
+# power-up case it falls on an unpowered tank and dies away, so the
+# oscillation there starts from the ramp alone.
+SEED = ".param kick=10u kick_edge=10p kick_width=90p"
+ENVELOPE_WINDOW = 2e-9
+
+# Bias lines of the power-up case; the slice biases are added from the netlist
+LINES = {"ptail": "xdut.xtail.ptail", "pbias": "xdut.pbias", "pcml": "xdut.pcml"}
+LEVEL_STAGE = ("lvl_bias", "xdut.xlvl.bias_p")
+SETTLE_SHARE = 0.02
+FINAL_WINDOW = 100e-9
+PASS_BAND = 1e-3
 
 # Reach runs
 REACH = {0.4: "f_0v4_ghz", 1.4: "f_1v4_ghz"}
@@ -68,12 +83,54 @@ c_fail fail 0 10f
 """
 
 
-def search_control(stop):
+def search_control(stop, lines=()):
+    nodes = ["tank_p", "tank_n", "clk_div4", "band3", "band2", "band1", "band0", "done", "fail", "rst_n", *lines]
     return "\n".join([
-        "save tank_p tank_n clk_div4 band0 band1 band2 band3 done fail rst_n",
+        "save " + " ".join(nodes),
         f"tran {STEP} {stop * 1e9:g}n 0 {STEP}",
-        "wrdata search.txt v(tank_p) v(tank_n) v(clk_div4) v(band3) v(band2) v(band1) v(band0) v(done) v(fail) v(rst_n)",
+        "wrdata search.txt " + " ".join(f"v({node})" for node in nodes),
     ])
+
+
+def ramp_lines(corner):
+    """Bias lines of the power-up case by figure name, the level stage last."""
+    lines = dict(LINES)
+    for node in measure.slice_biases(corner.netlist.read_text(errors="replace")):
+        lines[node] = f"xdut.xvar.{node}"
+    name, node = LEVEL_STAGE
+    lines[name] = node
+    return lines
+
+
+def ramp_figures(time, differential, levels, release):
+    """Settling of each bias line after the supply ramp, and the level stage's overshoot and passes.
+
+    Each line is judged against its level just before the release, because
+    the search then moves some lines by a few mV as the bands change; that
+    shift is printed apart.
+    """
+    level_name = LEVEL_STAGE[0]
+    for name, value in levels.items():
+        if name == level_name:
+            # Its input carries the AC-coupled clock, so its DC level is the
+            # mean over whole tank periods; before the tank starts it has no AC.
+            edges = measure.crossings(time, differential)
+            middles, means = measure.period_means(time, value, edges)
+            before = time < middles[0]
+            level_time = numpy.concatenate([time[before], middles])
+            level = numpy.concatenate([value[before], means])
+        else:
+            level_time, level = time, value
+        searched = measure.average(level_time, level, start=level_time[-1] - FINAL_WINDOW)
+        early = level_time <= release
+        level_time, level = level_time[early], level[early]
+        final = measure.average(level_time, level, start=release - FINAL_WINDOW)
+        spicerun.figure(f"{name}_final_v", final)
+        spicerun.figure(f"{name}_settle_ns", measure.settle_within(level_time, level, RAMP_TIME, final, SETTLE_SHARE) * 1e9)
+        spicerun.figure(f"{name}_search_shift_mv", (searched - final) * 1e3)
+        if name == level_name:
+            spicerun.figure(f"{name}_overshoot_mv", measure.overshoot(level_time, level, 0.0, final) * 1e3)
+            spicerun.figure(f"{name}_passes", measure.passes(level_time, level, 0.0, final, PASS_BAND))
 
 
 def reach_control():
@@ -99,25 +156,30 @@ def main(ramp=False):
         link.unlink()
     os.symlink(LOGIC, link)
     title = "band search after a supply ramp" if ramp else "band search from reset"
-    deck = spicerun.deck(corner, title, search_circuit(release), search_control(stop), ramp=RAMP if ramp else None)
+    lines = ramp_lines(corner) if ramp else {}
+    body = search_circuit(release) + SEED
+    deck = spicerun.deck(corner, title, body, search_control(stop, lines.values()), ramp=RAMP if ramp else None)
     (folder / "cal.sp").write_text(deck)
     cpu = spicerun.run_all([(folder / "cal.sp", ["search.txt"])])
 
-    columns = measure.read_columns(folder / "search.txt", 11)
+    columns = measure.read_columns(folder / "search.txt", 11 + len(lines))
     time, tank_p, tank_n, divided = columns[:4]
     bits, done, fail, rst_n = columns[4:8], columns[8], columns[9], columns[10]
     differential = tank_p - tank_n
 
-    # start-up before the release
+    # start-up from the seed, before the release
     if not ramp:
-        early = time <= release
-        ends, amplitudes = measure.envelope(time[early], differential[early], REFERENCE_PERIOD / 4)
-        spicerun.figure("startup_ns", measure.settle_time(0.0, ends, amplitudes) * 1e9)
+        ends, peaks = measure.window_peaks(time, differential, 0.0, release, ENVELOPE_WINDOW)
+        spicerun.figure("startup_ns", measure.settle_time(0.0, ends, peaks) * 1e9)
 
     # search
     released = measure.first_rise(time, rst_n, half)
     finished = measure.first_rise(time, done, half)
     spicerun.figure("search_ns", (finished - released) * 1e9)
+    _, steady = measure.window_peaks(time, differential, released - 10 * ENVELOPE_WINDOW, released, ENVELOPE_WINDOW)
+    _, searching = measure.window_peaks(time, differential, released, finished, ENVELOPE_WINDOW)
+    spicerun.figure("steady_envelope_v", steady[-1])
+    spicerun.figure("min_envelope_v", searching.min())
     band = sum(int(bit[-1] > half) << (3 - index) for index, bit in enumerate(bits))
     spicerun.figure("band", band)
     spicerun.figure("failed", int(fail[-1] > half))
@@ -135,6 +197,7 @@ def main(ramp=False):
     spicerun.figure("div_ratio", tank / output)
     spicerun.figure("f_0v9_ghz", tank / 1e9)
     if ramp:
+        ramp_figures(time, differential, dict(zip(lines, columns[11:])), released)
         spicerun.figure("cpu_s", cpu)
         return
 

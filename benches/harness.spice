@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Expects the parameters supply, supply_start and ramp_time, the nodes
 * vtune_in, band0..band3, tail0..tail2 and rst_n driven by the bench, and the
-* subcircuits lcvco and lcvco_ind.
+* subcircuits lcvco and lcvco_ind. A bench can set kick, kick_edge and
+* kick_width after this file, because the last .param of a name wins.
 
 * device under test
 xdut vdd 0 tank_p tank_n vtune ibias rst_n tail2 tail1 tail0
@@ -23,4 +24,8 @@ cout_n   out_n    0     50f
 cdiv     clk_div4 0     20f
 
 * start-up kick
-ikick    tank_n   tank_p pulse(0 1m 0 100p 100p 1n 1)
+* The default of 1 mA for 1 ns puts about 0.3 V on the tank at once. It is
+* kept for the benches that measure a settled tank; the cal bench seeds the
+* tank with about 1 fC instead, so that it times a real start-up.
+.param kick=1m kick_edge=100p kick_width=1n
+ikick    tank_n   tank_p pulse(0 {kick} 0 {kick_edge} {kick_edge} {kick_width} 1)

@@ -8,6 +8,7 @@ take, so a bench that calls it fails instead of printing a wrong figure.
 """
 
 import math
+import re
 
 import numpy
 
@@ -135,23 +136,46 @@ def _curve(vtune, freq):
     return vtune, freq
 
 
+def _inner(vtune, point):
+    """Index of a tuning point that has a neighbour on each side."""
+    found = numpy.nonzero(numpy.abs(vtune - point) < 1e-6)[0]
+    if found.size == 0:
+        raise MeasureError(f"{point} V is not a tuning point of the curve")
+    index = int(found[0])
+    if index == 0 or index == vtune.size - 1:
+        raise MeasureError(f"{point} V has no tuning point on one side")
+    return index
+
+
 def kvco(vtune, freq):
-    """Gain between adjacent points, in Hz/V, and the midpoints where it applies."""
+    """Gain in Hz/V at every tuning point with a neighbour on each side.
+
+    The chords on either side are weighted by the far step, which is the
+    derivative of the quadratic through the three points even when the steps
+    differ, so the gain belongs to the point itself.
+    """
     vtune, freq = _curve(vtune, freq)
-    return (vtune[:-1] + vtune[1:]) / 2, numpy.diff(freq) / numpy.diff(vtune)
+    if vtune.size < 3:
+        raise MeasureError("a gain at a tuning point needs three or more points")
+    step = numpy.diff(vtune)
+    chord = numpy.diff(freq) / step
+    below, above = step[:-1], step[1:]
+    return vtune[1:-1], (above * chord[:-1] + below * chord[1:]) / (below + above)
 
 
 def kvco_ratio(vtune, freq, low=0.5, high=1.3):
-    """Largest over smallest gain magnitude between low and high tuning.
+    """Largest over smallest gain magnitude at the tuning points from low to high.
 
-    A gain that is zero or changes sign inside the window gives infinity,
+    Both ends must be tuning points with a neighbour outside the window. A
+    gain that is zero or changes sign inside the window gives infinity,
     because such a band has a flat or folded tuning curve there.
     """
     vtune, freq = _curve(vtune, freq)
-    inside = (vtune >= low - 1e-9) & (vtune <= high + 1e-9)
-    if inside.sum() < 3:
-        raise MeasureError(f"fewer than three points between {low} and {high} V")
-    _, gain = kvco(vtune[inside], freq[inside])
+    first, last = _inner(vtune, low), _inner(vtune, high)
+    if last - first < 2:
+        raise MeasureError(f"fewer than three tuning points from {low} to {high} V")
+    _, gain = kvco(vtune, freq)
+    gain = gain[first - 1:last]
     if numpy.any(gain == 0) or abs(numpy.sign(gain).sum()) != gain.size:
         return math.inf
     magnitude = numpy.abs(gain)
@@ -159,12 +183,17 @@ def kvco_ratio(vtune, freq, low=0.5, high=1.3):
 
 
 def kvco_at(vtune, freq, point):
-    """Gain magnitude at one tuning voltage, from the two points around it."""
+    """Gain magnitude at one tuning point."""
     vtune, freq = _curve(vtune, freq)
-    if not vtune[0] <= point <= vtune[-1]:
-        raise MeasureError(f"{point} V lies outside the curve")
-    middle, gain = kvco(vtune, freq)
-    return float(abs(numpy.interp(point, middle, gain)))
+    index = _inner(vtune, point)
+    _, gain = kvco(vtune, freq)
+    return float(abs(gain[index - 1]))
+
+
+def sign_errors(vtune, freq):
+    """Steps between adjacent tuning points whose frequency does not fall."""
+    vtune, freq = _curve(vtune, freq)
+    return int(numpy.count_nonzero(numpy.diff(freq) >= 0))
 
 
 def frequency_at(vtune, freq, point):
@@ -279,3 +308,153 @@ def leeson(offset, carrier, quality, resistance, amplitude, noise_factor, kelvin
             raise MeasureError(f"{name} must be positive, not {value}")
     power = amplitude ** 2 / (2 * resistance)
     return 10 * math.log10(2 * noise_factor * BOLTZMANN * kelvin / power * (carrier / (2 * quality * offset)) ** 2)
+
+
+# ----------------------------------------------------------------------------
+# Envelope during the search
+# ----------------------------------------------------------------------------
+
+def window_peaks(time, value, start, stop, period):
+    """Half the peak-to-peak of value in windows of one period from start to stop: (window ends, peaks)."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    if time.shape != value.shape:
+        raise MeasureError("time and value must be arrays of one length")
+    if not stop > start:
+        raise MeasureError(f"the window {start:.3g} to {stop:.3g} s is empty")
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise MeasureError(f"no samples between {start:.3g} and {stop:.3g} s")
+    ends, swings = envelope(time[keep], value[keep], period)
+    return ends, swings / 2
+
+
+# ----------------------------------------------------------------------------
+# Settling of bias lines
+# ----------------------------------------------------------------------------
+
+def period_means(time, value, edges):
+    """Mean of value between consecutive edges: (interval midpoints, means)."""
+    time, value, edges = numpy.asarray(time, float), numpy.asarray(value, float), numpy.asarray(edges, float)
+    if time.shape != value.shape or time.size < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time and value must be arrays of one length, with time increasing")
+    if edges.size < 2 or numpy.any(numpy.diff(edges) <= 0):
+        raise MeasureError("two or more increasing edges are needed")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("an edge lies outside the waveform")
+    area = numpy.concatenate([[0.0], numpy.cumsum((value[1:] + value[:-1]) / 2 * numpy.diff(time))])
+    at_edges = numpy.interp(edges, time, area)
+    return (edges[:-1] + edges[1:]) / 2, numpy.diff(at_edges) / numpy.diff(edges)
+
+
+def _level(time, level, start, final):
+    time, level = numpy.asarray(time, float), numpy.asarray(level, float)
+    if time.shape != level.shape or time.size < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time and level must be arrays of one length, with time increasing")
+    if not numpy.all(numpy.isfinite(level)) or not math.isfinite(final):
+        raise MeasureError("a level is not finite")
+    if numpy.count_nonzero(time >= start) < 2:
+        raise MeasureError(f"fewer than two samples after {start:.3g} s")
+    return time, level
+
+
+def settle_within(time, level, start, final, share=0.02):
+    """Time from start until level stays within share of final, by interpolation."""
+    time, level = _level(time, level, start, final)
+    band = share * abs(final)
+    if not band > 0:
+        raise MeasureError("the final level must not be zero")
+    error = numpy.abs(level - final)
+    if error[-1] > band:
+        raise MeasureError(f"the level ends {error[-1]:.3g} from its final value, outside {band:.3g}")
+    outside = numpy.nonzero((error > band) & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    share_of_step = (error[last] - band) / (error[last] - error[last + 1])
+    return float(time[last] + share_of_step * (time[last + 1] - time[last]) - start)
+
+
+def overshoot(time, level, start, final):
+    """Largest excursion of level past final after start, on the side away from its first sample.
+
+    A level that never passes final gives zero.
+    """
+    time, level = _level(time, level, start, final)
+    after = level[time >= start]
+    if level[0] == final:
+        raise MeasureError("the level starts at its final value, so it has no side to overshoot from")
+    beyond = after - final if level[0] < final else final - after
+    return float(max(0.0, beyond.max()))
+
+
+def passes(time, level, start, final, band):
+    """Times level passes from more than band below final to more than band above it, or back, after start."""
+    time, level = _level(time, level, start, final)
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    error = level[time >= start] - final
+    sides = numpy.sign(error[numpy.abs(error) > band])
+    return int(numpy.count_nonzero(numpy.diff(sides)))
+
+
+# ----------------------------------------------------------------------------
+# Slice bias noise
+# ----------------------------------------------------------------------------
+
+def slice_biases(netlist, cell="lcvco_var"):
+    """Nets named bias followed by digits inside a subcircuit, in order of their number."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found = False, set()
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if inside or found:
+                raise MeasureError(f"two subcircuits {cell}")
+            inside = True
+            continue
+        if inside and keyword.startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            found |= {word.lower() for word in words[1:] if re.fullmatch(r"bias\d+", word, re.IGNORECASE)}
+    if inside:
+        raise MeasureError(f"subcircuit {cell} has no .ends")
+    if not found:
+        raise MeasureError(f"no subcircuit {cell} with nets bias0, bias1 and so on")
+    return sorted(found, key=lambda name: int(name[4:]))
+
+
+def bias_gain(freq_low, freq_high, level_low, level_high, least_step=1e-3):
+    """Frequency change over the change of a node's level, in Hz/V; the node must move by least_step."""
+    for name, value in (("freq_low", freq_low), ("freq_high", freq_high), ("level_low", level_low),
+                        ("level_high", level_high)):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    step = level_high - level_low
+    if abs(step) < least_step:
+        raise MeasureError(f"the node moved {step * 1e3:.3g} mV, less than {least_step * 1e3:.3g} mV")
+    return (freq_high - freq_low) / step
+
+
+def fm_noise(gain, density, offset):
+    """Phase noise in dBc/Hz from a node's noise density (V/rtHz) through a gain in Hz/V, at offset."""
+    for name, value in (("gain", abs(gain)), ("density", density), ("offset", offset)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive, not {value}")
+    return 10 * math.log10((gain * density) ** 2 / (2 * offset ** 2))
+
+
+def power_sum(levels):
+    """Sum of levels in dB, taken as powers."""
+    levels = numpy.asarray(levels, float)
+    if levels.size < 1 or not numpy.all(numpy.isfinite(levels)):
+        raise MeasureError("a level is missing")
+    return float(10 * numpy.log10(numpy.sum(10 ** (levels / 10))))

@@ -1,11 +1,9 @@
-* phase noise estimate bench
 * ----------------------------------------------------------------------------
-* pn.sp    tank loss and tail noise for a Leeson estimate
+* pn.sp    tank, tail and slice biases for the phase noise estimate
 * ----------------------------------------------------------------------------
-* The core is held off (sources on vss), so it adds its junction and overlap
-* capacitance to the tank but no negative conductance to the loss.
-
-.include ../spice/lcvco_ind.spice
+* Included by pn.py after the models, cells and inductor model. The core is
+* held off (sources on vss), so it adds its junction and overlap capacitance
+* to the tank but no negative conductance to the loss.
 
 * tank near 1.25 GHz at 0.9 V
 xind  tank_p tank_n 0 lcvco_ind
@@ -38,18 +36,3 @@ r_band3 0 band3 1k
 r_band2 vdd band2 1k
 r_band1 0 band1 1k
 r_band0 0 band0 1k
-
-.control
-set num_threads=1
-set wr_singlescale
-op
-let itail_a = i(v_tail_sense)
-echo "itail_a = $&itail_a"
-ac lin 2001 0.8g 1.8g
-let zdiff = mag(v(tank_p) - v(tank_n))
-wrdata tank.txt zdiff
-noise v(sense) vsupply dec 20 100k 10g
-setplot noise1
-wrdata noise.txt onoise_spectrum
-.endc
-.end

@@ -8,8 +8,11 @@ import measure
 import spicerun
 
 BANDS = range(16)
-VTUNE = [round(0.3 + 0.1 * step, 2) for step in range(13)]
 SERVED = (0.95e9, 1.35e9)
+
+# Kvco at a point comes from its two neighbours, so the steps shrink to 0.05 V
+# about 0.5 and 1.3 V, where the curves bend most
+VTUNE = [0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.25, 1.3, 1.35, 1.4, 1.5]
 
 # Transient of one point
 STEP = "10p"
@@ -80,7 +83,7 @@ def main():
                               max(tank_p[late].max(), tank_n[late].max()) - vtune))
         curves[band] = numpy.array(freqs)
         for index, vtune in enumerate(VTUNE):
-            spicerun.figure(f"band{band:02d}_f{int(round(vtune * 10)):02d}_ghz", freqs[index] / 1e9)
+            spicerun.figure(f"band{band:02d}_f{int(round(vtune * 100)):03d}_ghz", freqs[index] / 1e9)
 
     # band figures
     ranges = [(curve.min(), curve.max()) for curve in curves.values()]
@@ -93,6 +96,12 @@ def main():
     for band, ratio in zip(BANDS, ratios):
         spicerun.figure(f"band{band:02d}_kvco_ratio", ratio)
     spicerun.figure("kvco_ratio", max(ratios))
+
+    # one sign of Kvco over the whole tuning range
+    errors = [measure.sign_errors(VTUNE, curve) for curve in curves.values()]
+    for band, count in zip(BANDS, errors):
+        spicerun.figure(f"band{band:02d}_sign_errors", count)
+    spicerun.figure("sign_errors", sum(errors))
 
     serving = measure.serving(ranges, *SERVED)
     gains = [measure.kvco_at(VTUNE, curves[band], 0.9) for band in serving]

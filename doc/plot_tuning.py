@@ -17,12 +17,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main(log, corner):
     text = pathlib.Path(log).read_text()
-    found = re.findall(r"(?m)^band(\d\d)_f(\d\d)_ghz = (\S+)$", text)
+    found = re.findall(r"(?m)^band(\d\d)_f(\d{3})_ghz = (\S+)$", text)
     if not found:
         sys.exit(f"{log}: no tuning figures")
     curves = {}
-    for band, step, value in found:
-        curves.setdefault(int(band), []).append((int(step) / 10, float(value)))
+    for band, hundredths, value in found:
+        curves.setdefault(int(band), []).append((int(hundredths) / 100, float(value)))
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band, points in sorted(curves.items()):
