@@ -401,15 +401,15 @@ def passes(time, level, start, final, band):
 # Slice bias noise
 # ----------------------------------------------------------------------------
 
-def slice_biases(netlist, cell="lcvco_var"):
-    """Nets named bias followed by digits inside a subcircuit, in order of their number."""
+def subcircuit_nets(netlist, pattern, cell="lcvco_var"):
+    """Nets of a subcircuit whose whole name matches pattern, in order of its first number group."""
     lines = []
     for line in netlist.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    inside, found = False, set()
+    inside, found = False, {}
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -424,12 +424,25 @@ def slice_biases(netlist, cell="lcvco_var"):
             inside = False
             continue
         if inside:
-            found |= {word.lower() for word in words[1:] if re.fullmatch(r"bias\d+", word, re.IGNORECASE)}
+            for word in words[1:]:
+                match = re.fullmatch(pattern, word, re.IGNORECASE)
+                if match:
+                    found[word.lower()] = int(match.group(1))
     if inside:
         raise MeasureError(f"subcircuit {cell} has no .ends")
     if not found:
-        raise MeasureError(f"no subcircuit {cell} with nets bias0, bias1 and so on")
-    return sorted(found, key=lambda name: int(name[4:]))
+        raise MeasureError(f"no subcircuit {cell} with nets matching {pattern}")
+    return sorted(found, key=found.get)
+
+
+def slice_biases(netlist, cell="lcvco_var"):
+    """Nets named bias followed by digits inside a subcircuit, in order of their number."""
+    return subcircuit_nets(netlist, r"bias(\d+)", cell)
+
+
+def slice_gates(netlist, cell="lcvco_var"):
+    """Gate nets of the AC-coupled slices on the tank_p side (gate1_p, gate2_p and so on)."""
+    return subcircuit_nets(netlist, r"gate(\d+)_p", cell)
 
 
 def bias_gain(freq_low, freq_high, level_low, level_high, least_step=1e-3):

@@ -46,10 +46,10 @@ xpa vss vss tcore tcore sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=100 ad=72.5 as=7
 xpb vss vss tcore tcore sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=100 ad=72.5 as=72.5 pd=529 ps=529
 + nrd=0.00058 nrs=0.00058 sa=0 sb=0 sd=0 mult=1 m=1
 
-* One varactor bias unit and the CML tail load their own lines.
+* The varactor's nine bias units and the CML tail load their own lines.
 xub     pbias_d pbias   vdd     vdd     sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45
-+ pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
-rub     pbias_d 0       5k
++ pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=9 m=9
+rub     pbias_d 0       1.8k
 xuc     pcml_d  pcml    vdd     vdd     sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45
 + pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=30 m=30
 vuc     pcml_d  0       0.9

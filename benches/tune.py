@@ -19,10 +19,11 @@ STEP = "10p"
 STOP = 45e-9
 MEASURE_FROM = 30e-9
 
-# Step case: one band is stepped 0.8 to 0.9 V and waits five slice-bias time constants
+# Step case: one band is stepped 0.8 to 0.9 V and read 1.5 us later, about five
+# time constants of the coupled slices' gate resistors and the bias line
 STEP_BAND = 7
 STEP_AT = 20e-9
-STEP_STOP = 120e-9
+STEP_STOP = 1520e-9
 
 
 # Each point is re-read with alterparam and reset, because an operating point

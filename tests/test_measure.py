@@ -514,6 +514,12 @@ def test_slice_biases_need_the_subcircuit():
         measure.slice_biases(VARACTOR + VARACTOR)
 
 
+def test_slice_gates_of_a_subcircuit():
+    assert measure.slice_gates(VARACTOR) == ["gate2_p", "gate10_p"]
+    with pytest.raises(MeasureError):
+        measure.slice_gates(".subckt lcvco_var a b\nR1 a gate1_n 1k\n.ends\n")
+
+
 def test_bias_gain_sign_and_size():
     assert measure.bias_gain(1.250e9, 1.248e9, 0.40, 0.42) == pytest.approx(-100e6)
     assert measure.bias_gain(1.248e9, 1.250e9, 0.42, 0.40) == pytest.approx(-100e6)

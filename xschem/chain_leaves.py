@@ -63,10 +63,10 @@ def tail():
 
     # tail array
     s.text(-600, -120, "Tail array", 0.35)
-    s.text(-600, -80, "Base of 36 units always on, tail bits 9, 18 and 36 units, band bits 3, 6, 12 and 24 units.")
+    s.text(-600, -80, "Base of 32 units always on, tail bits 9, 18 and 36 units, band bits 5, 10, 20 and 40 units.")
     s.text(-600, -50, "Switches sit in the drains so that the gate line never sees a code change.")
-    groups = [("base", None, 36), ("tail0", "tail0", 9), ("tail1", "tail1", 18), ("tail2", "tail2", 36),
-              ("band0", "band0", 3), ("band1", "band1", 6), ("band2", "band2", 12), ("band3", "band3", 24)]
+    groups = [("base", None, 32), ("tail0", "tail0", 9), ("tail1", "tail1", 18), ("tail2", "tail2", 36),
+              ("band0", "band0", 5), ("band1", "band1", 10), ("band2", "band2", 20), ("band3", "band3", 40)]
     for index, (tag, bit, units) in enumerate(groups):
         x = -600 + 330 * (index % 4)
         y = 80 + 420 * (index // 4)

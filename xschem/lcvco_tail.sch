@@ -143,15 +143,15 @@ C {devices/lab_pin.sym} 1200 -380 0 1 {name=l77 sig_type=std_logic lab=pcml}
 C {devices/lab_pin.sym} 1200 -320 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {wire estimate} 1260 -370 0 0 0.25 0.25 {}
 T {Tail array} -600 -120 0 0 0.35 0.35 {}
-T {Base of 36 units always on, tail bits 9, 18 and 36 units, band bits 3, 6, 12 and 24 units.} -600 -80 0 0 0.25 0.25 {}
+T {Base of 32 units always on, tail bits 9, 18 and 36 units, band bits 5, 10, 20 and 40 units.} -600 -80 0 0 0.25 0.25 {}
 T {Switches sit in the drains so that the gate line never sees a code change.} -600 -50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 80 0 0 {name=MUBASE L=0.5 W=5 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 80 0 0 {name=MUBASE L=0.5 W=5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 110 0 1 {name=l79 sig_type=std_logic lab=drain_base}
 C {devices/lab_pin.sym} -620 80 0 0 {name=l80 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} -580 50 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -580 80 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {36 units} -540 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 190 0 0 {name=MSBASE L=0.35 W=6 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {32 units} -540 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 190 0 0 {name=MSBASE L=0.35 W=6 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 220 0 1 {name=l83 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -620 190 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -580 160 0 1 {name=l85 sig_type=std_logic lab=drain_base}
@@ -220,13 +220,13 @@ C {devices/lab_pin.sym} 410 380 0 1 {name=l131 sig_type=std_logic lab=switch_tai
 C {devices/lab_pin.sym} 370 410 0 0 {name=l132 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 410 440 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 410 410 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 500 0 0 {name=MUBAND0 L=0.5 W=5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 500 0 0 {name=MUBAND0 L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 530 0 1 {name=l135 sig_type=std_logic lab=drain_band0}
 C {devices/lab_pin.sym} -620 500 0 0 {name=l136 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} -580 470 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -580 500 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {3 units} -540 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 610 0 0 {name=MSBAND0 L=0.35 W=6 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {5 units} -540 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 610 0 0 {name=MSBAND0 L=0.35 W=6 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 640 0 1 {name=l139 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -620 610 0 0 {name=l140 sig_type=std_logic lab=switch_band0}
 C {devices/lab_pin.sym} -580 580 0 1 {name=l141 sig_type=std_logic lab=drain_band0}
@@ -241,13 +241,13 @@ C {devices/lab_pin.sym} -580 800 0 1 {name=l147 sig_type=std_logic lab=switch_ba
 C {devices/lab_pin.sym} -620 830 0 0 {name=l148 sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} -580 860 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -580 830 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -270 500 0 0 {name=MUBAND1 L=0.5 W=5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -270 500 0 0 {name=MUBAND1 L=0.5 W=5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -250 530 0 1 {name=l151 sig_type=std_logic lab=drain_band1}
 C {devices/lab_pin.sym} -290 500 0 0 {name=l152 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} -250 470 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -250 500 0 1 {name=l154 sig_type=std_logic lab=vdd}
-T {6 units} -210 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -270 610 0 0 {name=MSBAND1 L=0.35 W=6 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 units} -210 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -270 610 0 0 {name=MSBAND1 L=0.35 W=6 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -250 640 0 1 {name=l155 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -290 610 0 0 {name=l156 sig_type=std_logic lab=switch_band1}
 C {devices/lab_pin.sym} -250 580 0 1 {name=l157 sig_type=std_logic lab=drain_band1}
@@ -262,13 +262,13 @@ C {devices/lab_pin.sym} -250 800 0 1 {name=l163 sig_type=std_logic lab=switch_ba
 C {devices/lab_pin.sym} -290 830 0 0 {name=l164 sig_type=std_logic lab=band1}
 C {devices/lab_pin.sym} -250 860 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -250 830 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 60 500 0 0 {name=MUBAND2 L=0.5 W=5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 60 500 0 0 {name=MUBAND2 L=0.5 W=5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 530 0 1 {name=l167 sig_type=std_logic lab=drain_band2}
 C {devices/lab_pin.sym} 40 500 0 0 {name=l168 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} 80 470 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 500 0 1 {name=l170 sig_type=std_logic lab=vdd}
-T {12 units} 120 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 610 0 0 {name=MSBAND2 L=0.35 W=6 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 units} 120 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 610 0 0 {name=MSBAND2 L=0.35 W=6 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 640 0 1 {name=l171 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 40 610 0 0 {name=l172 sig_type=std_logic lab=switch_band2}
 C {devices/lab_pin.sym} 80 580 0 1 {name=l173 sig_type=std_logic lab=drain_band2}
@@ -283,13 +283,13 @@ C {devices/lab_pin.sym} 80 800 0 1 {name=l179 sig_type=std_logic lab=switch_band
 C {devices/lab_pin.sym} 40 830 0 0 {name=l180 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 80 860 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 830 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 390 500 0 0 {name=MUBAND3 L=0.5 W=5 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 390 500 0 0 {name=MUBAND3 L=0.5 W=5 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 410 530 0 1 {name=l183 sig_type=std_logic lab=drain_band3}
 C {devices/lab_pin.sym} 370 500 0 0 {name=l184 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} 410 470 0 1 {name=l185 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 410 500 0 1 {name=l186 sig_type=std_logic lab=vdd}
-T {24 units} 450 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 390 610 0 0 {name=MSBAND3 L=0.35 W=6 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {40 units} 450 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 390 610 0 0 {name=MSBAND3 L=0.35 W=6 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 410 640 0 1 {name=l187 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 370 610 0 0 {name=l188 sig_type=std_logic lab=switch_band3}
 C {devices/lab_pin.sym} 410 580 0 1 {name=l189 sig_type=std_logic lab=drain_band3}

@@ -11,12 +11,17 @@ from sheet import Sheet  # noqa: E402
 
 GENERATOR = "xschem/tank_leaves.py"
 
-# Varactor slices, widths a device
+# Varactor slices: device width, length and count a side, coupling MIM units
 VAR = {
-    0: dict(l=0.15, w=300, nf=60, count=6),
-    1: dict(l=0.18, w=290, nf=58, count=1, coupling=19, gate_l=5.68, bias_l=6.08),
-    2: dict(l=0.18, w=220, nf=44, count=3, coupling=29, gate_l=1.26, bias_l=12.09),
+    0: dict(l=0.15, w=300, nf=60, count=4),
+    1: dict(l=0.15, w=200, nf=40, count=4, coupling=5),
+    2: dict(l=0.25, w=200, nf=40, count=2, coupling=4),
 }
+VAR_COUPLING_SIDE = 42
+VAR_GATE_L = 18
+
+# Slice bias line
+VAR_BIAS = dict(mirror_units=8, ref_l=7.6, diode_w=1000, diode_nf=100, hold_side=50, filter_l=92, filter_side=50)
 
 # Band unit, MIM side and switch
 BAND = dict(side=17.4, switch_w=67, switch_nf=10, pull_l=29.6, mid_l=19.1)
@@ -44,12 +49,13 @@ def core():
 # ----------------------------------------------------------------------------
 
 def var():
-    s = Sheet("lcvco_var", "distributed-bias inversion-mode varactor", GENERATOR)
+    s = Sheet("lcvco_var", "threshold-tracking inversion-mode varactor", GENERATOR)
     s.port_column(-160, -400, [("inout", "tank_p"), ("inout", "tank_n"), ("in", "vtune"), ("in", "pbias"),
                                ("inout", "vdd"), ("inout", "vss")])
 
     # slice 0
-    s.text(100, -300, "slice 0\nshortest L for the lowest threshold, so the C-V step reaches 0.5 V at slow_cold", 0.3)
+    s.text(100, -300, "slice 0\ngates on the tank at 0 V, so its C-V step sits at the pfet threshold\n"
+           "shortest L for the lowest threshold, which sets the 0.5 V end at slow_cold", 0.3)
     size = VAR[0]
     x = 100
     for side in "pn":
@@ -59,9 +65,9 @@ def var():
             x += 160
 
     # slices 1 and 2
-    s.text(100, 0, "slices 1 and 2\nEach gate feed scales inversely with its slice (6.6 and 2.2 kOhm).\n"
-           "A larger value slows the gate after a vtune step, a smaller one loads the tank.\n"
-           "Slice 1 is kept small because a gate bias above vtune accumulates it, which flattens the C-V near 0.5 V at slow_cold.", 0.3)
+    s.text(100, 0, "slices 1 and 2\nThe coupling MIM is about 13 times the slice, so a vtune change reaches the gate\n"
+           "by at most 7 % at any frequency and the tuning gain holds without a low-impedance bias.\n"
+           "Slice 2 uses L = 0.25 um, whose step sits 0.1 to 0.2 V above slice 1 and moves less with the corner.", 0.3)
     y = 200
     for slice_index in (1, 2):
         size = VAR[slice_index]
@@ -69,26 +75,37 @@ def var():
         for side in "pn":
             tag = f"{slice_index}{side.upper()}"
             gate = f"gate{slice_index}_{side}"
-            s.mim(f"CC{tag}", x, y - 140, size["coupling"], f"tank_{side}", gate)
-            s.res(f"RG{tag}", x + 120, y - 140, size["gate_l"], gate, f"bias{slice_index}", "vss")
+            for unit in range(size["coupling"]):
+                s.mim(f"CC{tag}{unit}", x + 110 * unit, y - 140, VAR_COUPLING_SIDE, f"tank_{side}", gate)
+            s.res(f"RG{tag}", x + 110 * size["coupling"], y - 140, VAR_GATE_L, gate, "bias1", "vss",
+                  note="20 kOhm" if tag == "1P" else None)
             for device in range(size["count"]):
-                s.mos("pfet_01v8", f"MS{tag}{device}", x + 260 + 160 * device, y, size["w"], size["l"],
+                s.mos("pfet_01v8", f"MS{tag}{device}", x + 160 * device, y, size["w"], size["l"],
                       "vtune", gate, "vtune", "vtune", nf=size["nf"])
-            x += 700
+            x += 900
         y += 300
 
-    # gate bias
-    s.text(100, 820, "gate bias\none 50 uA mirror unit into each resistor gives 0.35 V and 0.64 V at typical", 0.3)
-    for slice_index in (1, 2):
-        x = 100 + 500 * (slice_index - 1)
-        bias = f"bias{slice_index}"
-        s.mos("pfet_01v8", f"MB{slice_index}", x, 960, 5, 0.5, bias, "pbias", "vdd", "vdd")
-        s.res(f"RB{slice_index}", x + 140, 1060, VAR[slice_index]["bias_l"], bias, "vss", "vss")
-        s.mos("pfet_01v8", f"MC{slice_index}", x + 280, 960, 20, 5, "vdd", bias, "vdd", "vdd", nf=4)
+    # slice bias line
+    s.text(100, 820, "slice bias\nbias1 is ref1 less the drop of a pfet diode at 0.05 uA/um, so it follows the threshold:\n"
+           "about 0.04 V at slow_cold, 0.15 V at tt and 0.35 V at fast_hot. At slow_cold the sink leaves\n"
+           "saturation and the line rests near 0 V, because a slice biased above vtune accumulates at 0.3 V.", 0.3)
+    for unit in range(VAR_BIAS["mirror_units"]):
+        s.mos("pfet_01v8", f"MR{unit}", 100 + 140 * unit, 1000, 5, 0.5, "ref1", "pbias", "vdd", "vdd",
+              note="50 uA a unit" if unit == 0 else None)
+    s.res("RR", 100, 1150, VAR_BIAS["ref_l"], "ref1", "vss", "vss", w=1.41, note="2 kOhm")
+    s.mos("pfet_01v8", "MD", 400, 1150, VAR_BIAS["diode_w"], 0.15, "bias1", "bias1", "ref1", "ref1",
+          nf=VAR_BIAS["diode_nf"], note="same L as the slices, well on its source")
+    s.mos("nfet_01v8", "MS", 400, 1300, 80, 4, "bias1", "nbias_filtered", "vss", "vss", nf=8,
+          note="50 uA, long L against flicker noise on bias1")
+    s.mos("pfet_01v8", "MN", 800, 1150, 5, 0.5, "nbias", "pbias", "vdd", "vdd")
+    s.mos("nfet_01v8", "MNR", 800, 1300, 80, 4, "nbias", "nbias", "vss", "vss", nf=8)
+    s.res("RN", 1000, 1300, VAR_BIAS["filter_l"], "nbias", "nbias_filtered", "vss", note="100 kOhm")
+    s.mim("CN", 1150, 1300, VAR_BIAS["filter_side"], "nbias_filtered", "vss", note="5 pF, 0.3 MHz")
+    s.mim("CB", 1300, 1250, VAR_BIAS["hold_side"], "bias1", "vss", note="5 pF to vss")
 
-    s.wire_cap("CW1", 1200, 960, "5f", "tank_p", "vss")
-    s.wire_cap("CW2", 1320, 960, "5f", "tank_n", "vss")
-    s.wire_cap("CW3", 1440, 960, "10f", "vtune", "vss")
+    s.wire_cap("CW1", 1400, 960, "5f", "tank_p", "vss")
+    s.wire_cap("CW2", 1520, 960, "5f", "tank_n", "vss")
+    s.wire_cap("CW3", 1640, 960, "10f", "vtune", "vss")
     return s
 
 
