@@ -126,11 +126,35 @@ The search ``lcvco_search`` has the ports in the following table.
 
 The tank is made of a 5.0 nH differential inductor model (Q of about 10 from
 0.95 to 1.45 GHz at 27 C), the core pair (720 um a side), three varactor
-slices and the band array. Slice 0 gates directly on the tank. Slices 1 and 2
-are coupled through MIM capacitors, with gate biases of about 0.35 and 0.64 V
-made by mirror units of pbias into res_high_po. The three C-V steps overlap,
-so the aggregate C-V is spread over the tuning range and Kvco stays within a
-narrow ratio in every band.
+slices and the band array. Every slice is an inversion-mode pfet_01v8 with its
+source, drain and well on vtune. The slices are listed in the following
+table, for each side of the tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Devices
+     - Gate
+   * - 0
+     - 1200 um, L = 0.15 um
+     - on the tank, 0 V DC
+   * - 1
+     - 800 um, L = 0.15 um
+     - through 17.9 pF of MIM, 10 kOhm to bias1
+   * - 2
+     - 400 um, L = 0.25 um
+     - through 14.3 pF of MIM, 10 kOhm to bias1
+
+The C-V step of slice 0 follows the pfet threshold. The bias line bias1 is a
+fixed reference less the drop of a pfet diode of the slices' own length, so it
+rises as the threshold falls and the steps of slices 1 and 2 stay near 1.0 to
+1.2 V at every corner. At slow_cold the line rests near 0 V, so no slice sits
+above vtune at the bottom of the range, where it would accumulate and turn
+Kvco over. The coupling capacitors are about 16 times the slice, so at most
+about 6 % of a vtune change reaches a coupled gate at any modulation
+frequency, and the tuning gain stays within 10 % of its DC value without a
+low-impedance bias.
 
 Each band unit is two 17.4 um MIM capacitors in series with an nfet_01v8
 switch between their bottom plates (0.29 pF differential when on). The bottom
@@ -141,7 +165,9 @@ the switch under 1.8 V.
 
 The large-signal C-V of lcvco_var, driven differentially at 1.25 GHz with
 0.45 V peak on each side, is given in the following table in fF differential.
-It is from the var_cv bench in the sign-off run of 2026-12-24 (schematic).
+It is from the var_cv bench, ``signoff sim signoff/lcvco.toml var_cv`` at each
+corner on 2026-12-24 (schematic). Its midpoint lies at 0.85 V (tt), 0.94 V
+(slow_cold) and 0.80 V (fast_hot).
 
 .. list-table::
    :header-rows: 1
@@ -155,39 +181,54 @@ It is from the var_cv bench in the sign-off run of 2026-12-24 (schematic).
      - 1.3
      - 1.5
    * - tt
-     - 938
-     - 1007
-     - 1158
-     - 1313
-     - 1452
-     - 1558
-     - 1626
+     - 868
+     - 937
+     - 1122
+     - 1335
+     - 1516
+     - 1630
+     - 1688
    * - slow_cold
-     - 917
-     - 910
-     - 1002
-     - 1162
-     - 1333
-     - 1479
-     - 1586
+     - 816
+     - 829
+     - 969
+     - 1199
+     - 1455
+     - 1614
+     - 1690
    * - fast_hot
-     - 1058
-     - 1196
-     - 1330
-     - 1450
-     - 1542
-     - 1603
-     - 1639
+     - 984
+     - 1100
+     - 1247
+     - 1400
+     - 1529
+     - 1619
+     - 1674
+
+Note that at slow_cold this C-V falls from 816 to 812 fF between 0.3 and
+0.4 V with a 0.45 V peak. In the running tank the swing at slow_cold is 0.55 V
+or more and every step falls the right way, but an amplitude loop that holds
+the swing lower must keep this in view.
 
 4.2 Bias
 --------
 
 The tail array mirrors ibias on filtered gate lines (corner under 10 kHz).
-A base of 36 units of 50 uA is always on. The tail code adds 9, 18 and 36
-units and the band code adds 3, 6, 12 and 24 units, so the tail current
-tracks the band and the swing stays near 0.5 V single-ended. Units are
-switched in their drains, and each filter resistor is shorted while rst_n is
-low, so the tail is up 0.6 us after power-up.
+A base of 32 units of 50 uA is always on. The tail code adds 9, 18 and 36
+units and the band code adds 5, 10, 20 and 40 units, so the tail runs 3.4 mA
+in band 0 and 7.15 mA in band 15 at the default code. The swing then stays
+near 0.55 V single-ended at slow_cold across the bands, which the varactor
+needs to reach 0.5 V there. Units are switched in their drains, and each
+filter resistor is shorted while rst_n is low, so the tail is up 0.6 us after
+power-up.
+
+The varactor bias line is made inside lcvco_var. Eight mirror units of pbias
+(400 uA) feed a 2 kOhm res_high_po to vss (ref1). A pfet_01v8 diode of 1000 um
+at L = 0.15 um drops from ref1 to bias1, and an L = 4 um nfet sinks its 50 uA.
+The sink's gate is filtered (20 kOhm, 5 pF) and bias1 holds 5 pF of MIM to
+vss, so no filter returns to vdd. bias1 sits at about 0.04 V (slow_cold),
+0.15 V (tt) and 0.35 V (fast_hot). The IP has no feedback amplifier. The only
+self-biased stage is the level stage, whose start-up is shown in section 7.
 
 4.3 Band search
 ---------------
@@ -372,13 +413,24 @@ The figures without a limit are given in the following table.
 6. Phase noise estimate
 =======================
 
-ngspice has no periodic noise analysis, so phase noise is a Leeson estimate.
-The pn bench takes the differential parallel resistance and Q of the tank in
-band 4 from an .ac run, and the tail current noise at twice the carrier from
-.noise. The amplitude is the current-limited 2/pi times the tail current times
-that resistance. The noise factor is that of Rael and Abidi for a tail-fed
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so phase noise is an estimate from .noise and says so. The pn bench
+adds two terms at 1 MHz from 1.25 GHz in band 4 at 0.9 V.
+
+The Leeson term takes the differential parallel resistance and Q of the tank
+from an .ac run, and the tail current noise at twice the carrier from .noise.
+The amplitude is the current-limited 2/pi times the tail current times that
+resistance. The noise factor is that of Rael and Abidi for a tail-fed
 cross-coupled pair, 1 + gamma + 4/9 of the tail noise over the tank's own
-noise, with gamma = 2/3.
+noise, with gamma = 1.5 for L = 0.15 um devices (the upper end of 1 to 1.5).
+
+The bias term takes the .noise of the slice bias line bias1 at 1 MHz and turns
+it into FM noise through that line's share of Kvco. The share is measured in
+the same bench: a small DC current is injected into bias1 and the frequency
+shift is read from two transients, while Kvco comes from transients at 0.85
+and 0.95 V. The noise is read at bias1 rather than at the gates, which the
+10 kOhm gate resistors filter further above about 0.8 MHz, so the bias term is
+an upper bound.
 
 7. Verification
 ===============
@@ -395,25 +447,35 @@ following table.
      - Run
    * - tune
      - whole circuit, band from pins
-     - each band at vtune 0.3 to 1.5 V in 0.1 V steps, each point from its own
-       operating point, 45 ns transient measured from 30 ns; one point reached
-       by a step from 0.8 V
+     - each band at 17 points from 0.3 to 1.5 V (0.05 V steps next to 0.5 and
+       1.3 V), each from its own operating point, 45 ns measured from 30 ns;
+       Kvco at every point from its neighbours on both sides; one point
+       reached by a step from 0.8 V and read 1.5 us later
    * - push
      - whole circuit
      - each band at 0.9 V at two supplies 0.1 V apart inside 1.71 to 1.89 V
    * - cal
      - whole circuit and lcvco_search in d_cosim
-     - rst_n released at 200 ns, search, divided output, then the searched
-       band at 0.4 and 1.4 V from their own operating points
+     - tank seeded with 1 fC, rst_n released at 200 ns, search, divided
+       output, then the searched band at 0.4 and 1.4 V from their own
+       operating points; 5 mismatch samples at tt
+   * - span
+     - whole circuit
+     - band 0 at 0.3 V and band 15 at 1.5 V, tank against clk_div4
    * - power
      - whole circuit
      - bands 0 and 15, supply current averaged in a transient
+   * - var_ac
+     - whole circuit, bands 0 and 15
+     - small signal at 0.5, 0.9 and 1.3 V: gate-to-well gain of each coupled
+       slice at 1 kHz, 1, 3 and 10 MHz, and vdd to the gates at 50 MHz
    * - band
      - lcvco_band
      - AC capacitance of every code, 30 mismatch samples
    * - pn
-     - tank in band 4, lcvco_tail
-     - .ac tank loss, .noise of the tail, Leeson estimate
+     - whole circuit in band 4
+     - .ac tank loss, .noise of the tail and of bias1, transients for Kvco
+       and the share of bias1
    * - tail_step
      - lcvco_tail
      - tail code stepped mid-run
@@ -423,14 +485,52 @@ following table.
 
 Benches feed vtune through 1 kOhm, ibias from 1 MOhm and 0.5 pF, control pins
 through 1 kOhm (clk_ref and rst_n through 200 Ohm with 100 ps edges), and load
-out_p and out_n with 50 fF and clk_div4 with 20 fF. A run whose log shows
-ngspice's transient operating point fails.
+out_p and out_n with 50 fF and clk_div4 with 20 fF. The cal bench seeds the
+tank with 10 uA for 100 ps. The benches that measure a settled tank kick it
+with 1 mA for 1 ns. A run whose log shows ngspice's transient operating point
+fails.
 
 The power-up case (``make ramp``) ramps the supply over 1 us and releases
-rst_n at 2 us. Its run of 2026-12-24 at tt (schematic,
-``signoff sim signoff/lcvco.toml ramp --corner tt``, 424 s of CPU) ended the
-search 1427 ns after the release in band 4 without fail, with 315.4 MHz at
-clk_div4 and a division ratio of 4.000. It was not run at the other corners.
+rst_n at 2 us. Its runs of 2026-12-24 (schematic, ``signoff sim
+signoff/lcvco.toml ramp --corner C``, about 320 s of CPU each) are summarised
+in the following table. A line that is within 2 % of its final value when the
+supply arrives settles in 0 ns. The level stage's self-bias is averaged over
+whole tank periods, and its overshoot and its crossings of the final value
+show that it settles without ringing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Search, band, fail
+     - 1427 ns, 4, no
+     - 1427 ns, 4, no
+     - 1427 ns, 4, no
+   * - clk_div4 after the search (MHz)
+     - 314.5
+     - 316.0
+     - 311.6
+   * - ptail, pbias, pcml settled (ns)
+     - 0
+     - 0
+     - 0
+   * - Slice bias bias1, final (V) and settled (ns)
+     - 0.161, 0
+     - 0.043, 435
+     - 0.373, 342
+   * - Level stage self-bias, final (V)
+     - 0.855
+     - 0.795
+     - 0.879
+   * - Level stage self-bias, overshoot (mV) and crossings
+     - 0.09, 0
+     - 0.12, 0
+     - 0.11, 0
+
+CROSSINGS_PLACEHOLDER
 
 The rows not yet built (model, logic bench and flow) and every other open item
 are listed in ``signoff/pending``.

@@ -84,6 +84,117 @@ switches on for over 100 ns. The plate drivers now scale with the bit's units
 (4 um pfet and 2 um nfet a unit), and the search lands in band 4 at every
 corner.
 
+1.9 Kvco judged between points
+------------------------------
+
+The first tune bench took Kvco on 0.1 V chords, so the gain was placed at 0.55
+to 1.25 V and the ends of the 0.5 to 1.3 V window were never judged. Taken at
+the tuning points themselves, the first varactor gave 3.74 at slow_cold (band
+15) and 3.21 at fast_hot (band 0) in the tune runs of 2026-12-24, not 2.63 and
+2.82. Kvco is now taken at every point from its neighbours on both sides, with
+0.05 V steps next to both window ends.
+
+1.10 Varactor C-V following the threshold
+-----------------------------------------
+
+The first varactor's C-V midpoint moved from 0.73 V at fast_hot to 1.00 V at
+slow_cold with the pfet threshold, and fixed slice biases cannot straddle that.
+The large-signal C-V of one L = 0.15 um device at 0.45 V amplitude has its
+midpoint at a gate-to-well voltage of -0.94 V (slow_cold), -0.77 V (tt) and
+-0.54 V (fast_hot), while a pfet diode at 0.1 uA/um drops 0.82, 0.59 and
+0.31 V. A bias taken as a reference less that drop therefore keeps a coupled
+slice in place across the corners. Because a gate cannot go below 0 V, the
+lowest slice at slow_cold is always the one whose gate sits on the tank, and
+its swing alone must reach down to 0.5 V there.
+
+The redesign went through the prototypes below, each run on the schematic in
+bands 0 and 15 at the three corners with 17 tuning points (the worst ratio is
+given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prototype
+     - Worst ratio
+     - Cause
+   * - Two coupled slices of L = 0.15 um on ideal biases that track a diode
+       fully (slice 1 at 0.08, 0.18 and 0.31 V at slow_cold, tt and fast_hot)
+     - 4.49 (slow_cold, band 15)
+     - The coupled slices piled onto slice 0 near 1.0 V at slow_cold.
+   * - Slice 1 at 0, 0.18 and 0.39 V, slice 2 at 0.05, 0.35 and 0.60 V,
+       ideal sources, 20 kOhm gate resistors
+     - 2.60 (slow_cold, band 15)
+     - Met, but slice 2 needs more tracking than one diode gives. With slice
+       2 only 0.15 V above slice 1 it was 2.89.
+   * - The same with 1.5 kOhm gate resistors for a 20 MHz gate pole
+     - 3.15 (slow_cold, band 15)
+     - The resistors cost 13 % of the swing, and the C-V step of every slice
+       narrowed with it.
+   * - A diode-tracked line with an offset tap for slice 2, 2 kOhm gate
+       resistors
+     - 4.87 (slow_cold, band 15)
+     - The line sat at 0.08 V and the tap at 0.31 V at slow_cold, and the
+       swing was 0.45 V.
+   * - Lower taps and 4 tail units a band step
+     - 3.43 (slow_cold, band 15)
+     - The tap still sat at 0.22 V at slow_cold. Every 50 mV of bias there
+       took about 15 % off Kvco at 0.5 V.
+   * - One line for both slices, slice 2 at L = 0.25 um, 13-fold coupling,
+       8 kOhm gate resistors
+     - 2.98 (slow_cold, band 15)
+     - The band-15 swing at slow_cold was 0.55 V. With slice 2 at
+       L = 0.35 um it was 3.45 with a wrong-sign step.
+   * - As above, line 0.02 V lower, 5 tail units a band step, base of 32
+       units
+     - 2.57 (fast_hot, band 0)
+     - Kept, with the coupling raised to about 16-fold and 10 kOhm gate
+       resistors.
+
+With every band run (tune bench, 2026-12-24) the kept design gives 2.07 at tt,
+2.49 at slow_cold (band 10) and 2.25 at fast_hot (band 0).
+
+1.11 Wrong-sign steps at 0.3 V
+------------------------------
+
+At slow_cold the C-V minimum of an L = 0.15 um slice lies near a gate-to-well
+voltage of -0.3 V, so a slice whose gate is biased above 0 V sits on its
+accumulation side at 0.3 to 0.4 V and raises the frequency there. The bias
+line's sink leaves saturation at slow_cold, so the line rests at about 0.04 V
+and no slice accumulates. Longer channels accumulate more (L = 0.5 um has its
+minimum near -0.5 V), which is why slice 2 stops at L = 0.25 um.
+
+1.12 Gate bias pole against tank loss
+-------------------------------------
+
+A gate bias pole above 20 MHz needs gate resistors of 1 to 2 kOhm, which cost
+13 % of the swing (section 1.10). The coupled slices instead use MIMs of about
+16 times their largest capacitance, so the share of a vtune change that
+reaches a gate is at most about 6 % at any frequency, and 10 kOhm gate
+resistors. The doublet sits near 1 MHz and is 5 to 6 % deep (var_ac bench).
+
+1.13 Flicker noise of the bias sink
+-----------------------------------
+
+With an L = 0.5 um sink on an unfiltered mirror line, the slice bias carried
+about 30 nV/rtHz at 1 MHz, which would have put the phase noise estimate near
+-110 dBc/Hz. The sink and its diode are now L = 4 um and the sink's gate is
+filtered (20 kOhm, 5 pF). The bias term is then -117.6 dBc/Hz at tt (pn
+bench, 2026-12-24).
+
+1.14 Slow slice bias after power-up
+-----------------------------------
+
+In the first power-up runs of the redesigned varactor (supply ramped over
+1 us, rst_n released at 2 us) the slice bias line overshot to 0.29 V at tt and
+was still 0.1 V above its final value at the release, and at slow_cold it had
+not settled within 2 % by then, so the ramp bench failed. The sink's gate
+filter (100 kOhm with 13 pF of gate and MIM) held the sink off while the
+diode charged the line, and the 20 kOhm gate resistors added 0.4 us. The
+filter resistor was cut to 20 kOhm and the gate resistors to 10 kOhm. The line
+now settles 0, 435 and 342 ns after the supply arrives at tt, slow_cold and
+fast_hot (``make ramp``, 2026-12-24), and moves by at most 1.6 mV during the
+search.
+
 2. Bias and output chain
 ========================
 

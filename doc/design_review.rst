@@ -115,3 +115,160 @@ in that review.
      - Every whole-circuit bench takes each leaf from the configuration's cell
        list, so a drawn leaf enters extracted under the top level.
      - tune, push, cal and power benches; layouts are not drawn yet (pending).
+
+3. Review of the first whole circuit
+====================================
+
+The first whole circuit was read again after it ran at the three corners,
+together with its sign-off run. The table below gives each finding in the
+project's terms, with its fix and the run that now covers it. Figures are from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Kvco was taken on 0.1 V chords, so the window ends 0.5 and 1.3 V were
+       never judged. Taken at the points themselves the ratio was 3.74 at
+       slow_cold (band 15) and 3.21 at fast_hot (band 0), not 2.63 and 2.82.
+     - high
+     - Kvco at every tuning point from its neighbours on both sides, with
+       0.05 V steps next to both window ends. The varactor was redesigned so
+       that two AC-coupled slices follow the pfet threshold (section 4).
+     - kvco_ratio row of the tune bench at every corner; measurement tests
+       with a curve whose gain at the ends is known.
+   * - T2
+     - The slice gate bias nodes were not stiff, so slice 2 kept only 0.81 of
+       its DC tuning gain at 10 MHz.
+     - high
+     - Coupling MIMs of about 16 times the slice, so a vtune change reaches a
+       gate by at most about 6 % at any frequency.
+     - var_ac bench, row var_gain (within 10 % at 1, 3 and 10 MHz, bands 0
+       and 15, every corner).
+   * - T3
+     - At slow_cold bands 1 to 15 rose by 0.14 to 0.60 MHz from 0.3 to
+       0.4 V, because slices biased above vtune accumulate there.
+     - high
+     - The slice bias line rests near 0 V at slow_cold.
+     - kvco_sign row of the tune bench (no step of the wrong sign over 0.3
+       to 1.5 V, every band and corner).
+   * - T4
+     - Start-up was timed with a 1 pC kick, which put a third of the final
+       swing on the tank at once.
+     - high
+     - The cal bench seeds the tank with 1 fC and times from the seed to 90 %
+       of the final envelope. Benches that measure a settled tank keep the
+       larger kick. The power-up ramp runs at every corner.
+     - startup row at every corner; ``make ramp`` (recorded in the
+       datasheet).
+   * - T5
+     - The slice bias filters returned to vdd, so supply ripple above about
+       25 MHz reached the slice gates unattenuated (-13.8 dB at 50 MHz).
+     - medium
+     - The bias line and its filter capacitor return to vss.
+     - var_ac bench, supply_gate_db at every corner.
+   * - T6
+     - The phase noise estimate left out the slice bias noise and used a
+       long-channel gamma.
+     - medium
+     - gamma of 1.5, and the bias noise times each slice's measured share of
+       Kvco added as an FM term.
+     - phase_noise stretch row, pn_bias figure.
+   * - T7
+     - The tank envelope fell to 15 to 19 % of its steady value during band
+       changes.
+     - medium
+     - Printed at every corner. The search still passes.
+     - search_envelope figure of the cal bench.
+   * - T8
+     - The varactor gate-to-well voltage reached 2.14 V at the tuning ends,
+       above the 1.8 V rating.
+     - medium
+     - Kept at or below 2.14 V by the redesign. The later amplitude loop
+       bounds it.
+     - stress figure of the tune bench at every corner.
+   * - T9
+     - The division ratio was shown in band 4 only.
+     - low
+     - The span bench runs the highest and the lowest frequency of the IP.
+     - div_ratio_top and div_ratio_bottom rows at every corner.
+
+4. Review of the varactor redesign
+==================================
+
+The redesign of lcvco_var and the tail, with one threshold-tracking gate bias
+shared by two AC-coupled slices and a steeper band-tracking step, was reviewed
+by reading and hand calculation from its prototype figures and the present
+runs. No circuit was simulated in this review. The table below lists each
+failing case with the fix asked for and the run that must cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The nfet sink of bias1 (W 10 um, L 0.5 um) and its unfiltered nbias
+       diode each put 9 to 13 pA/rtHz of flicker noise on bias1 at 1 MHz by
+       the kit's noise parameters (noia 2.5e42, ef 0.84), four to five times
+       their thermal noise. The node bias1 is about 1.8 kOhm at 1 MHz, so
+       it carries 28 to 38 nV/rtHz, common to all four gates. Through the
+       coupled slices' 100 to 150 MHz/V in band 4 this term alone gives -108
+       to -114 dBc/Hz at 1 MHz, against the -115 dBc/Hz stretch row that is
+       met today at -124.8.
+     - medium
+     - The sink and its diode were made L = 4 um (W 80 um), and nbias
+       reaches the sink through 20 kOhm with 5 pF to vss. The bias term
+       is then -117.6 dBc/Hz at tt and the estimate -117.1 dBc/Hz.
+     - pn
+   * - V2
+     - Each gate settles in 90 to 125 ns, and the four gates together drain
+       about 54 pF through about 3 kOhm at bias1 in 210 to 285 ns, so the
+       gate bias corner is 0.6 to 1.8 MHz and not above 20 MHz as R9
+       planned. The tune bench reads its step case 85 to 100 ns after the
+       step, when the coupled gates still miss about 5 % of it. This gives
+       about 0.3 MHz in band 7 at tt, against -0.04 to 0.04 MHz today.
+     - low
+     - The step case is read 1.5 us after the step. R9's corner above
+       20 MHz is replaced by the var_gain row, which bounds the doublet's
+       depth at every frequency.
+     - tune (step_error_mhz), var_ac
+   * - V3
+     - With a step of 5 units a band, the swing rises with band code over the
+       serving bands (at tt about 0.51 V in band 2 and 0.56 V in band 13,
+       scaled from the present runs), where it fell before (0.51 and
+       0.46 V). Kvco at 0.9 V falls about as 1/A, so the spread of 3.11,
+       3.14 and 3.02 grows by about 1.2 to between 3.5 and 3.8, above the
+       3.5 stretch row.
+     - low
+     - Shown: 3.42 at tt, 3.56 at slow_cold and 3.64 at fast_hot. The step
+       of 5 units a band is kept, because it holds the kvco_ratio row at
+       slow_cold (2.49) with margin, and the stretch row is printed as
+       missed.
+     - tune (kvco_spread)
+
+No failing case was found in the Kvco ratio and sign at the three corners and
+the four crossings (bias1 reaches about 0.57 V at ff_rc_high and 0 V at
+ss_rc_low, which both move the coupled slices towards the weak end of the
+range), the amplitude spread between bands (least swing at slow_cold about
+0.555 V in band 2, within 2 % of band 0), matching of the p and n sides, the
+headroom of the mirror units (0.8 V or more against about 0.6 V), the diode and
+the sink (in triode at slow_cold as intended), the start-up of the bias line,
+which has no loop, the stress of every slice, the diode, the sink and the
+capacitors (slice 0 stays worst at 2.12 V and gains about 0.01 V at 1.89 V),
+the tuning gain at 1, 3 and 10 MHz (worst about 0.92 of DC at fast_hot, where
+the MIM is 11 % low and the coupling ratio is 10.9 rather than 13, with a
+doublet of 7 to 8 % between 0.6 and 1.8 MHz), supply pushing (about 5 MHz/V
+more in band 0), supply coupling to the gates at 50 MHz (about -75 dB), tank
+loss from the gate resistors (3 to 6 % of Rp, less than today) and power
+(about 16.6 mW at tt).

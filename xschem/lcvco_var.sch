@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 1200 -160 0 0 {name=l30 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 1240 -190 0 1 {name=l31 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1240 -160 0 1 {name=l32 sig_type=std_logic lab=vtune}
 T {slices 1 and 2
-The coupling MIM is about 13 times the slice, so a vtune change reaches the gate
-by at most 7 % at any frequency and the tuning gain holds without a low-impedance bias.
+The coupling MIM is about 16 times the slice, so a vtune change reaches the gate
+by at most 6 % at any frequency and the tuning gain holds without a low-impedance bias.
 Slice 2 uses L = 0.25 um, whose step sits 0.1 to 0.2 V above slice 1 and moves less with the corner.} 100 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 60 0 0 {name=CC1P0 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l33 sig_type=std_logic lab=tank_p}
@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 430 90 0 1 {name=l40 sig_type=std_logic lab=gate1_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 60 0 0 {name=CC1P4 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l41 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 540 90 0 1 {name=l42 sig_type=std_logic lab=gate1_p}
-C {sky130_fd_pr/res_high_po.sym} 650 60 0 0 {name=RG1P W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 650 60 0 0 {name=RG1P W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 650 30 0 1 {name=l43 sig_type=std_logic lab=gate1_p}
 C {devices/lab_pin.sym} 650 90 0 1 {name=l44 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 630 60 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {20 kOhm} 710 40 0 0 0.25 0.25 {}
+T {10 kOhm} 710 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MS1P0 L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l46 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l47 sig_type=std_logic lab=gate1_p}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 1330 90 0 1 {name=l69 sig_type=std_logic lab=gate1_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 60 0 0 {name=CC1N4 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 30 0 1 {name=l70 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 1440 90 0 1 {name=l71 sig_type=std_logic lab=gate1_n}
-C {sky130_fd_pr/res_high_po.sym} 1550 60 0 0 {name=RG1N W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1550 60 0 0 {name=RG1N W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1550 30 0 1 {name=l72 sig_type=std_logic lab=gate1_n}
 C {devices/lab_pin.sym} 1550 90 0 1 {name=l73 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 1530 60 0 0 {name=l74 sig_type=std_logic lab=vss}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 320 390 0 1 {name=l96 sig_type=std_logic lab=gate2_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 430 360 0 0 {name=CC2P3 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 430 330 0 1 {name=l97 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 430 390 0 1 {name=l98 sig_type=std_logic lab=gate2_p}
-C {sky130_fd_pr/res_high_po.sym} 540 360 0 0 {name=RG2P W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 360 0 0 {name=RG2P W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l99 sig_type=std_logic lab=gate2_p}
 C {devices/lab_pin.sym} 540 390 0 1 {name=l100 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 520 360 0 0 {name=l101 sig_type=std_logic lab=vss}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1220 390 0 1 {name=l115 sig_type=std_logic lab=gate2_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1330 360 0 0 {name=CC2N3 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1330 330 0 1 {name=l116 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 1330 390 0 1 {name=l117 sig_type=std_logic lab=gate2_n}
-C {sky130_fd_pr/res_high_po.sym} 1440 360 0 0 {name=RG2N W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 360 0 0 {name=RG2N W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 330 0 1 {name=l118 sig_type=std_logic lab=gate2_n}
 C {devices/lab_pin.sym} 1440 390 0 1 {name=l119 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 1420 360 0 0 {name=l120 sig_type=std_logic lab=vss}
@@ -267,15 +267,15 @@ C {devices/lab_pin.sym} 820 1270 0 1 {name=l176 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l177 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1300 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 1300 0 0 {name=RN W=0.35 L=92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1300 0 0 {name=RN W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 1270 0 1 {name=l180 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1000 1330 0 1 {name=l181 sig_type=std_logic lab=nbias_filtered}
 C {devices/lab_pin.sym} 980 1300 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {100 kOhm} 1060 1280 0 0 0.25 0.25 {}
+T {20 kOhm} 1060 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 1300 0 0 {name=CN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 1270 0 1 {name=l183 sig_type=std_logic lab=nbias_filtered}
 C {devices/lab_pin.sym} 1150 1330 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {5 pF, 0.3 MHz} 1210 1280 0 0 0.25 0.25 {}
+T {5 pF, 1 MHz} 1210 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1250 0 0 {name=CB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1220 0 1 {name=l185 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 1300 1280 0 1 {name=l186 sig_type=std_logic lab=vss}

@@ -18,10 +18,10 @@ VAR = {
     2: dict(l=0.25, w=200, nf=40, count=2, coupling=4),
 }
 VAR_COUPLING_SIDE = 42
-VAR_GATE_L = 18
+VAR_GATE_L = 9
 
 # Slice bias line
-VAR_BIAS = dict(mirror_units=8, ref_l=7.6, diode_w=1000, diode_nf=100, hold_side=50, filter_l=92, filter_side=50)
+VAR_BIAS = dict(mirror_units=8, ref_l=7.6, diode_w=1000, diode_nf=100, hold_side=50, filter_l=18, filter_side=50)
 
 # Band unit, MIM side and switch
 BAND = dict(side=17.4, switch_w=67, switch_nf=10, pull_l=29.6, mid_l=19.1)
@@ -65,8 +65,8 @@ def var():
             x += 160
 
     # slices 1 and 2
-    s.text(100, 0, "slices 1 and 2\nThe coupling MIM is about 13 times the slice, so a vtune change reaches the gate\n"
-           "by at most 7 % at any frequency and the tuning gain holds without a low-impedance bias.\n"
+    s.text(100, 0, "slices 1 and 2\nThe coupling MIM is about 16 times the slice, so a vtune change reaches the gate\n"
+           "by at most 6 % at any frequency and the tuning gain holds without a low-impedance bias.\n"
            "Slice 2 uses L = 0.25 um, whose step sits 0.1 to 0.2 V above slice 1 and moves less with the corner.", 0.3)
     y = 200
     for slice_index in (1, 2):
@@ -78,7 +78,7 @@ def var():
             for unit in range(size["coupling"]):
                 s.mim(f"CC{tag}{unit}", x + 110 * unit, y - 140, VAR_COUPLING_SIDE, f"tank_{side}", gate)
             s.res(f"RG{tag}", x + 110 * size["coupling"], y - 140, VAR_GATE_L, gate, "bias1", "vss",
-                  note="20 kOhm" if tag == "1P" else None)
+                  note="10 kOhm" if tag == "1P" else None)
             for device in range(size["count"]):
                 s.mos("pfet_01v8", f"MS{tag}{device}", x + 160 * device, y, size["w"], size["l"],
                       "vtune", gate, "vtune", "vtune", nf=size["nf"])
@@ -99,8 +99,8 @@ def var():
           note="50 uA, long L against flicker noise on bias1")
     s.mos("pfet_01v8", "MN", 800, 1150, 5, 0.5, "nbias", "pbias", "vdd", "vdd")
     s.mos("nfet_01v8", "MNR", 800, 1300, 80, 4, "nbias", "nbias", "vss", "vss", nf=8)
-    s.res("RN", 1000, 1300, VAR_BIAS["filter_l"], "nbias", "nbias_filtered", "vss", note="100 kOhm")
-    s.mim("CN", 1150, 1300, VAR_BIAS["filter_side"], "nbias_filtered", "vss", note="5 pF, 0.3 MHz")
+    s.res("RN", 1000, 1300, VAR_BIAS["filter_l"], "nbias", "nbias_filtered", "vss", note="20 kOhm")
+    s.mim("CN", 1150, 1300, VAR_BIAS["filter_side"], "nbias_filtered", "vss", note="5 pF, 1 MHz")
     s.mim("CB", 1300, 1250, VAR_BIAS["hold_side"], "bias1", "vss", note="5 pF to vss")
 
     s.wire_cap("CW1", 1400, 960, "5f", "tank_p", "vss")
