@@ -12,7 +12,7 @@ LEAVES   := lcvco_core lcvco_band lcvco_var lcvco_tail lcvco_cml lcvco_lvl lcvco
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL      := rtl/lcvco_search.sv rtl/lcvco_search_cosim.sv
 
-.PHONY: all setup tools schematics netlists rtl typical test unit logic signoff var-cv ramp plots clean
+.PHONY: all setup tools schematics netlists rtl typical test unit logic signoff var-cv ramp crossings plots clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -60,7 +60,7 @@ $(BUILD)/rtl/lcvco_search.vvp: $(RTL)
 
 # Whole circuit at typical: search, divided output and reach, then the table.
 typical: setup all
-	signoff sim signoff/lcvco.toml cal --corner tt
+	signoff sim signoff/lcvco.toml cal --corner tt --samples 0
 
 var-cv: setup all
 	@for corner in $(CORNERS); do signoff sim signoff/lcvco.toml var_cv --corner $$corner || exit 1; done
@@ -69,6 +69,17 @@ var-cv: setup all
 ramp: setup all
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/lcvco.toml ramp --corner $$corner --out $(BUILD)/ramp/$$corner || exit 1; done
+
+# Shortest bench of each block at the corner crossings, once and outside CI.
+# One bench runs at a time, so the command benches' own workers bound the
+# load. Every crossing runs, and the target fails at the end if one missed.
+CROSSINGS        := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := band var_cv var_ac tail_step span power tune
+
+crossings: setup all
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 1 \
+	    --out $(BUILD)/crossings/$$corner || status=1; done; exit $$status
 
 # Tuning plots of the datasheet, from the last signoff run's tune bench.
 plots:

@@ -250,12 +250,12 @@ the bands about 0.9 V at the three corners, so that the searched band reaches
 =============================
 
 The figures below are from the schematic, with junction areas and estimated
-wire loads, and none is from an extracted layout. They come from the sign-off
-run of 2026-12-24 (``signoff run signoff/lcvco.toml``), and the cal figures from
-``signoff sim signoff/lcvco.toml cal`` at each corner on the same day after the
-last band-driver change. The corners are tt (1.8 V, 27 C), slow_cold (ss,
-1.71 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.89 V, 105 C,
-low resistors and capacitors). The limits are the specification's.
+wire loads, and none is from an extracted layout. They come from one sign-off
+run of 2026-12-24 (``signoff run signoff/lcvco.toml``). The corners are tt
+(1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors)
+and fast_hot (ff, 1.89 V, 105 C, low resistors and capacitors). The limits
+are the specification's, except on the rows marked as the project's, which
+were added for the review of the first whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -268,51 +268,63 @@ low resistors and capacitors). The limits are the specification's.
      - Unit
    * - Lowest frequency of all bands, vtune 0.3 to 1.5 V
      - at most 0.95
-     - 0.871
-     - 0.845
-     - 0.896
+     - 0.864
+     - 0.837
+     - 0.889
      - GHz
    * - Highest frequency of all bands, vtune 0.3 to 1.5 V
      - at least 1.35
-     - 1.703
-     - 1.733
-     - 1.621
+     - 1.736
+     - 1.779
+     - 1.652
      - GHz
    * - Least overlap of adjacent bands serving 0.95 to 1.35 GHz
      - at least 0
-     - 31.7
-     - 26.0
-     - 27.5
+     - 39.2
+     - 38.9
+     - 33.9
      - MHz
-   * - Kvco max/min over 0.5 to 1.3 V, worst band
+   * - Kvco max/min at every point of 0.5 to 1.3 V, worst band
      - at most 3.0
-     - 1.60
-     - 2.63
-     - 2.82
+     - 2.24
+     - 2.45
+     - 2.41
+     -
+   * - Tuning steps of the wrong sign over 0.3 to 1.5 V, every band (project)
+     - 0
+     - 0
+     - 0
+     - 0
      -
    * - Kvco max/min at 0.9 V over the serving bands (stretch)
      - at most 3.5
-     - 3.11
-     - 3.14
-     - 3.02
+     - 3.40
+     - 3.56
+     - 3.63
      -
+   * - Coupled slice gain at 1, 3 and 10 MHz against DC, worst (project)
+     - at most 10
+     - 5.4
+     - 4.9
+     - 6.0
+     - %
    * - Least differential swing
      - at least 0.8
-     - 1.81
-     - 1.98
-     - 1.55
+     - 2.01
+     - 2.29
+     - 1.67
      - Vpp
    * - Supply pushing at 0.9 V, worst band
      - at most 25
-     - 8.2
-     - 9.8
-     - 4.1
+     - 15.3
+     - 14.8
+     - 8.1
      - MHz/V
-   * - Start-up, operating point to 90 % of swing
+   * - Start-up, 1 fC seed to 90 % of swing
      - at most 300
-     - 6
-     - 4
-     - 6
+     - 8
+     - 8
+     - 12
      - ns
    * - Search, reset release to done
      - at most 1500
@@ -322,23 +334,35 @@ low resistors and capacitors). The limits are the specification's.
      - ns
    * - Searched band at 0.4 V
      - at least 1.25
-     - 1.325
-     - 1.315
-     - 1.304
+     - 1.335
+     - 1.329
+     - 1.317
      - GHz
    * - Searched band at 1.4 V
      - at most 1.25
-     - 1.207
-     - 1.205
-     - 1.206
+     - 1.193
+     - 1.184
+     - 1.198
      - GHz
    * - Divided output after the search, 0.9 V
      - 300 to 325
-     - 315.4
-     - 317.9
-     - 309.6
+     - 314.5
+     -
+     -
      - MHz
-   * - Tank over divided frequency
+   * - Tank over divided frequency after the search
+     - 3.99 to 4.01
+     - 4.000
+     - 4.000
+     - 4.000
+     -
+   * - Tank over divided frequency, band 0 at 0.3 V (project)
+     - 3.99 to 4.01
+     - 4.000
+     - 4.000
+     - 4.000
+     -
+   * - Tank over divided frequency, band 15 at 1.5 V (project)
      - 3.99 to 4.01
      - 4.000
      - 4.000
@@ -346,7 +370,7 @@ low resistors and capacitors). The limits are the specification's.
      -
    * - Power, worse of band 0 and band 15
      - at most 20
-     - 13.6
+     - 16.5
      -
      -
      - mW
@@ -358,28 +382,50 @@ low resistors and capacitors). The limits are the specification's.
      - fF
    * - Phase noise at 1 MHz from 1.25 GHz, estimate (stretch)
      - at most -115
-     - -126.2
+     - -117.1
      -
      -
      - dBc/Hz
 
-The start-up limit is met with a 1 mA, 1 ns kick of the
-tank at the start of the bench, so it shows the growth of the oscillation
-rather than its start from noise. Note that the varactor gate-to-well voltage
-reaches 2.05 V at tt, 2.14 V at slow_cold and 1.94 V at fast_hot at the ends of
-the tuning range, above the 1.8 V rating of pfet_01v8. The amplitude loop that
-comes later must bound the swing.
+The stretch row on the Kvco spread across bands is missed by 0.06 and 0.13 at
+slow_cold and fast_hot. The tail steps 5 units a band, so the swing rises with
+the band code and Kvco at 0.9 V falls in the lower bands. That step is kept
+because it holds the band-15 swing at slow_cold near 0.55 V, which the main
+row needs there.
 
-The tuning curves of every band at the three corners are shown below. Each
-plot was made by ``doc/plot_tuning.py`` (``make plots``) from the tune bench
-of the sign-off run of 2026-12-24, on the schematic. The shaded strip is 0.95
-to 1.35 GHz.
+The search and its reach were also run with 5 fixed-seed mismatch samples at
+tt, in the same sign-off run. The search ended in band 4 in every sample, and
+the spread of the samples is given in the following table.
 
-.. image:: tuning_tt.png
-.. image:: tuning_slow_cold.png
-.. image:: tuning_fast_hot.png
+.. list-table::
+   :header-rows: 1
 
-The figures without a limit are given in the following table.
+   * - Parameter
+     - Limit
+     - Least
+     - Greatest
+     - Unit
+   * - Searched band at 0.4 V
+     - at least 1.25
+     - 1.333
+     - 1.336
+     - GHz
+   * - Searched band at 1.4 V
+     - at most 1.25
+     - 1.193
+     - 1.193
+     - GHz
+   * - Tank over divided frequency
+     - 3.99 to 4.01
+     - 4.000
+     - 4.000
+     -
+
+Note that the varactor gate-to-well voltage reaches 2.13 V at slow_cold at the
+ends of the tuning range, above the 1.8 V rating of pfet_01v8, so the absolute
+maximum swing of the tank is the one that this figure implies. The amplitude
+loop that comes later must bound the swing. The figures without a limit are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -389,26 +435,50 @@ The figures without a limit are given in the following table.
      - slow_cold
      - fast_hot
      - Unit
+   * - Largest varactor gate-to-well voltage (tune bench)
+     - 2.05
+     - 2.13
+     - 1.97
+     - V
+   * - Least tank envelope during the search (cal bench)
+     - 0.205
+     - 0.208
+     - 0.177
+     - V
+   * - Supply to a coupled slice gate at 50 MHz (var_ac bench)
+     - -68.0
+     - -69.4
+     - -64.9
+     - dB
    * - Varactor C-V midpoint (var_cv bench)
-     - 0.86
-     - 1.00
-     - 0.73
+     - 0.85
+     - 0.94
+     - 0.81
      - V
    * - Tail line step when the tail code steps (tail_step bench)
-     - 1.01
-     - 0.84
-     - 1.06
+     - 0.98
+     - 0.82
+     - 1.04
      - mV
-   * - Stepped against settled tuning point (tune bench)
-     - -0.013
-     - -0.044
-     - 0.037
+   * - Band 7 at 0.9 V reached by a 0.1 V step, 1.5 us later, against its own operating point (tune bench)
+     - -0.23
+     - -0.27
+     - -0.13
      - MHz
    * - Searched band
      - 4
      - 4
      - 4
      -
+
+The tuning curves of every band at the three corners are shown below. Each
+plot was made by ``doc/plot_tuning.py`` (``make plots``) from the tune bench
+of the sign-off run of 2026-12-24, on the schematic. The shaded strip is 0.95
+to 1.35 GHz.
+
+.. image:: tuning_tt.png
+.. image:: tuning_slow_cold.png
+.. image:: tuning_fast_hot.png
 
 6. Phase noise estimate
 =======================
@@ -530,7 +600,93 @@ show that it settles without ringing.
      - 0.12, 0
      - 0.11, 0
 
-CROSSINGS_PLACEHOLDER
+The shortest bench of each block was also run once at the crossings of the
+specification's ranges, outside CI (``make crossings``, 2026-12-24, schematic,
+76 min of CPU). The crossings are slow devices at -40 C and 1.89 V
+(ss_cold_high), fast devices at 105 C and 1.71 V (ff_hot_low), and the
+passives against the devices (ff_rc_high: ff, 105 C, 1.89 V with high
+resistors and capacitors; ss_rc_low: ss, -40 C, 1.71 V with low ones). Every
+block works and every row holds there, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_high
+     - ff_hot_low
+     - ff_rc_high
+     - ss_rc_low
+   * - Kvco max/min over 0.5 to 1.3 V
+     - at most 3.0
+     - 2.42
+     - 2.48
+     - 1.39
+     - 2.00
+   * - Wrong-sign tuning steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Coupled slice gain against DC (%)
+     - at most 10
+     - 4.9
+     - 6.0
+     - 4.5
+     - 6.2
+   * - Band 0 at 0.3 V (GHz)
+     - at least 1.35
+     - 1.780
+     - 1.652
+     - 1.641
+     - 1.789
+   * - Band 15 at 1.5 V (GHz)
+     - at most 0.95
+     - 0.837
+     - 0.889
+     - 0.823
+     - 0.908
+   * - Tank over divided frequency, both ends
+     - 3.99 to 4.01
+     - 4.000
+     - 4.000
+     - 4.000
+     - 4.000
+   * - Least band step (fF)
+     - at least 0
+     - 331.1
+     - 256.5
+     - 332.2
+     - 255.3
+   * - Power (mW)
+     - 20 at tt
+     - 17.2
+     - 16.0
+     - 17.9
+     - 15.3
+   * - Varactor gate-to-well voltage (V)
+     -
+     - 2.13
+     - 1.96
+     - 1.94
+     - 2.20
+   * - Varactor C-V midpoint (V)
+     -
+     - 0.94
+     - 0.80
+     - 0.91
+     - 0.91
+   * - Tail line step (mV)
+     -
+     - 0.91
+     - 1.03
+     - 1.04
+     - 0.82
+
+Note that with low resistors and capacitors at slow_cold the gate-to-well
+voltage of the varactor reaches 2.20 V, because the tank loses less there and
+swings further.
 
 The rows not yet built (model, logic bench and flow) and every other open item
 are listed in ``signoff/pending``.

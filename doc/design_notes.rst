@@ -236,3 +236,40 @@ known. The reset test checks one declared vector of the outputs instead.
 
 ``$fatal`` printed lines after the test summary, so the last line was not
 the pass and fail count. The testbench ends with ``$finish_and_return``.
+
+4. Corners, crossings and mismatch
+==================================
+
+4.1 Corner crossings
+--------------------
+
+The shortest bench of each block (band, var_cv, var_ac, tail_step, span,
+power and tune) ran once at four crossings with ``make crossings`` on
+2026-12-24 (``benches/crossings.toml``, 27 min of wall time, 76 min of CPU).
+No block stopped working and no row was missed. The least margins were the
+Kvco ratio at 2.48 (ff_hot_low), band 15 at 1.5 V at 0.908 GHz (ss_rc_low)
+and the coupled slice gain at 6.2 % (ss_rc_low). The varactor gate-to-well
+voltage reached 2.20 V at ss_rc_low, which the datasheet gives. The figures
+are in the datasheet, section 7.
+
+4.2 Mismatch
+------------
+
+The cal bench ran with 5 fixed-seed mismatch samples at tt in the sign-off
+run of 2026-12-24. The kit's mismatch reaches every repeated instance (core
+pair, varactor slices, CML pair), and the samples differ by 2.4 MHz at 0.4 V
+and 0.3 MHz at 1.4 V, because the devices are wide (about 1 mV of threshold
+sigma in the core, 3 mV in the CML pair). The least margins were 83 MHz on
+reach at 0.4 V and 57 MHz on reach at 1.4 V, and the division ratio was 4.000
+in every sample.
+
+4.3 Slow and cold C-V at the bottom of the range
+------------------------------------------------
+
+At slow_cold the varactor alone, driven at 0.45 V peak, loses 0.4 % of its
+capacitance from 0.3 to 0.4 V (var_cv: 816 to 812 fF), because every slice's
+gate sits near 0 V and the L = 0.15 um C-V is flat there. In the running tank
+the swing at slow_cold is 0.55 V or more and no step has the wrong sign at any
+corner or crossing, but an amplitude loop that holds the swing lower must
+recheck the kvco_sign row.
+
