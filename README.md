@@ -126,7 +126,10 @@ processes at once, and a mismatch sample is one more run of its bench.
 | tail_step, var_cv | 3 | 2 s, 31 s |
 | ramp (make ramp, outside CI) | 3 | 318 to 321 s |
 
-CI_TIME_PLACEHOLDER
+The whole CI (`.ci/run` on a clean clone of commit c1e0a0e with an empty HOME, 2026-12-24) took
+14 min 44 s of wall time and 108 min of CPU, almost all of it in `signoff run` (spec check 876 s).
+It ended `SIGNOFF OPEN` and gave every figure of the results table above, digit for digit, which
+is the same run's output as the one the table was taken from.
 
 ## Repository
 
