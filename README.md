@@ -128,8 +128,8 @@ processes at once, and a mismatch sample is one more run of its bench.
 
 The whole CI (`.ci/run` on a clean clone of commit c1e0a0e with an empty HOME, 2026-12-24) took
 14 min 44 s of wall time and 108 min of CPU, almost all of it in `signoff run` (spec check 876 s).
-It ended `SIGNOFF OPEN` and gave every figure of the results table above, digit for digit, which
-is the same run's output as the one the table was taken from.
+It ended `SIGNOFF OPEN`, and its figures were identical to those of the results table, which come
+from a `signoff run` of the same design in the working tree.
 
 ## Repository
 
