@@ -19,8 +19,8 @@ STEP = "10p"
 STOP = 45e-9
 MEASURE_FROM = 30e-9
 
-# Step case: one band is stepped 0.8 to 0.9 V and read 1.5 us later, about five
-# time constants of the coupled slices' gate resistors and the bias line
+# Step case: one band is stepped 0.8 to 0.9 V and read 1.5 us later, well past
+# the gate resistors' time constant of the coupled slices (about 0.2 us)
 STEP_BAND = 7
 STEP_AT = 20e-9
 STEP_STOP = 1520e-9

@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 1180 470 0 1 {name=l127 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1180 500 0 1 {name=l128 sig_type=std_logic lab=vtune}
 T {slice bias
 bias1 is ref1 less the drop of a pfet diode at 0.05 uA/um, so it follows the threshold:
-about 0.04 V at slow_cold, 0.15 V at tt and 0.35 V at fast_hot. At slow_cold the sink leaves
-saturation and the line rests near 0 V, because a slice biased above vtune accumulates at 0.3 V.} 100 820 0 0 0.3 0.3 {}
+about 0.04 V at slow_cold, 0.16 V at tt and 0.37 V at fast_hot. At slow_cold the sink leaves
+saturation and the line rests near 0 V, so that no slice sits above vtune and accumulates at 0.3 V.} 100 820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MR0 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1030 0 1 {name=l129 sig_type=std_logic lab=ref1}
 C {devices/lab_pin.sym} 80 1000 0 0 {name=l130 sig_type=std_logic lab=pbias}
@@ -275,7 +275,7 @@ T {20 kOhm} 1060 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 1300 0 0 {name=CN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 1270 0 1 {name=l183 sig_type=std_logic lab=nbias_filtered}
 C {devices/lab_pin.sym} 1150 1330 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {5 pF, 1 MHz} 1210 1280 0 0 0.25 0.25 {}
+T {5 pF to vss} 1210 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1250 0 0 {name=CB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1220 0 1 {name=l185 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 1300 1280 0 1 {name=l186 sig_type=std_logic lab=vss}

@@ -87,8 +87,8 @@ def var():
 
     # slice bias line
     s.text(100, 820, "slice bias\nbias1 is ref1 less the drop of a pfet diode at 0.05 uA/um, so it follows the threshold:\n"
-           "about 0.04 V at slow_cold, 0.15 V at tt and 0.35 V at fast_hot. At slow_cold the sink leaves\n"
-           "saturation and the line rests near 0 V, because a slice biased above vtune accumulates at 0.3 V.", 0.3)
+           "about 0.04 V at slow_cold, 0.16 V at tt and 0.37 V at fast_hot. At slow_cold the sink leaves\n"
+           "saturation and the line rests near 0 V, so that no slice sits above vtune and accumulates at 0.3 V.", 0.3)
     for unit in range(VAR_BIAS["mirror_units"]):
         s.mos("pfet_01v8", f"MR{unit}", 100 + 140 * unit, 1000, 5, 0.5, "ref1", "pbias", "vdd", "vdd",
               note="50 uA a unit" if unit == 0 else None)
@@ -100,7 +100,7 @@ def var():
     s.mos("pfet_01v8", "MN", 800, 1150, 5, 0.5, "nbias", "pbias", "vdd", "vdd")
     s.mos("nfet_01v8", "MNR", 800, 1300, 80, 4, "nbias", "nbias", "vss", "vss", nf=8)
     s.res("RN", 1000, 1300, VAR_BIAS["filter_l"], "nbias", "nbias_filtered", "vss", note="20 kOhm")
-    s.mim("CN", 1150, 1300, VAR_BIAS["filter_side"], "nbias_filtered", "vss", note="5 pF, 1 MHz")
+    s.mim("CN", 1150, 1300, VAR_BIAS["filter_side"], "nbias_filtered", "vss", note="5 pF to vss")
     s.mim("CB", 1300, 1250, VAR_BIAS["hold_side"], "bias1", "vss", note="5 pF to vss")
 
     s.wire_cap("CW1", 1400, 960, "5f", "tank_p", "vss")
