@@ -7,7 +7,7 @@
 
 * tank near 1.25 GHz at 0.9 V
 xind  tank_p tank_n 0 lcvco_ind
-xcore tank_p tank_n 0 lcvco_core
+xcore tank_p tank_n 0 0 lcvco_core
 xvar  tank_p tank_n vtune pbias vdd 0 lcvco_var
 xband tank_p tank_n band0 band1 band2 band3 vdd 0 lcvco_band
 xcml  tank_p tank_n out_p out_n pcml vdd 0 lcvco_cml

@@ -8,7 +8,7 @@
 + band3 band2 band1 band0 out_p out_n clk_div4
 
 * tank
-xcore  tank_p tank_n tail                                    lcvco_core
+xcore  tank_p tank_n tail vss                                lcvco_core
 xvar   tank_p tank_n vtune pbias vdd vss                     lcvco_var
 xband  tank_p tank_n band0 band1 band2 band3 vdd vss         lcvco_band
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# chain_leaves.py    bias and clock chain schematics: tail, cml, lvl, div4
+# chain_leaves.py    writes the generated tail array sheet
 # ----------------------------------------------------------------------------
 import pathlib
 import sys
@@ -15,9 +15,6 @@ SIZE = dict(
     switch_w=6.0,                                       # low Vt drain switch a mirror unit
     cap_tail=6, cap_pbias=6, cap_pcml=3,                # MOS-cap fingers of 20 x 20 um
     filter_l=300.0, filter_segments=4,
-    cml_pair_w=30.0, cml_pair_nf=6, cml_units=30, cml_load_w=2.85, cml_load_l=2.43,
-    lvl_coupling=7.0, lvl_feedback_l=100.0, lvl_n1=1.0, lvl_p1=2.0, lvl_n2=1.0, lvl_p2=2.0,
-    div1_n=1.0, div1_p=2.0, div2_n=0.84, div2_p=1.68, out_n=0.84, out_p=1.68,
 )
 
 
@@ -81,83 +78,7 @@ def tail():
     return s
 
 
-# ----------------------------------------------------------------------------
-# lcvco_cml
-# ----------------------------------------------------------------------------
-
-def cml():
-    s = Sheet("lcvco_cml", "PMOS-input CML clock buffer", GENERATOR)
-    s.port_column(-900, -800, [("in", "in_p"), ("in", "in_n"), ("out", "out_p"), ("out", "out_n"), ("in", "pcml"),
-                               ("inout", "vdd"), ("inout", "vss")])
-    s.mos("pfet_01v8", "MT", 0, -400, 5.0, 0.5, "common", "pcml", "vdd", "vdd", mult=SIZE["cml_units"],
-          note=f"{SIZE['cml_units']} units, 1.5 mA")
-    s.mos("pfet_01v8", "MINP", -150, -200, SIZE["cml_pair_w"], 0.15, "out_n", "in_p", "common", "common",
-          nf=SIZE["cml_pair_nf"], note="well on the source node")
-    s.mos("pfet_01v8", "MINN", 200, -200, SIZE["cml_pair_w"], 0.15, "out_p", "in_n", "common", "common",
-          nf=SIZE["cml_pair_nf"])
-    s.res("RLP", -150, 0, SIZE["cml_load_l"], "out_n", "vss", "vss", w=SIZE["cml_load_w"])
-    s.res("RLN", 200, 0, SIZE["cml_load_l"], "out_p", "vss", "vss", w=SIZE["cml_load_w"],
-          note="about 420 Ohm, 0.6 V swing")
-    s.wire_cap("CWP", 500, -200, "10f", "out_p", "vss")
-    s.wire_cap("CWN", 500, -50, "10f", "out_n", "vss")
-    return s
-
-
-# ----------------------------------------------------------------------------
-# lcvco_lvl
-# ----------------------------------------------------------------------------
-
-def lvl():
-    s = Sheet("lcvco_lvl", "CML to CMOS level stage", GENERATOR)
-    s.port_column(-900, -800, [("in", "in_p"), ("in", "in_n"), ("out", "out"), ("inout", "vdd"), ("inout", "vss")])
-    for column, (side, tag) in enumerate((("p", "A"), ("n", "D"))):
-        x = -300 + 700 * column
-        node_in = "bias_" + side
-        node_out = "stage_" + side
-        s.mim("CC" + tag, x, -300, SIZE["lvl_coupling"], node_in, "in_" + side,
-              note="AC coupling, about 100 fF" if column == 0 else "dummy of the first stage")
-        s.res("RF" + tag, x + 150, -300, SIZE["lvl_feedback_l"], node_out, node_in, "vss",
-              note="self bias" if column == 0 else None)
-        s.mos("pfet_01v8_lvt", "MP" + tag, x, -100, SIZE["lvl_p1"], 0.35, node_out, node_in, "vdd", "vdd")
-        s.mos("nfet_01v8_lvt", "MN" + tag, x, 0, SIZE["lvl_n1"], 0.15, node_out, node_in, "vss", "vss",
-              note="low Vt for overdrive at 1.71 V and -40 C" if column == 0 else None)
-    s.mos("pfet_01v8_lvt", "MPB", -300, 250, SIZE["lvl_p2"], 0.35, "out", "stage_p", "vdd", "vdd")
-    s.mos("nfet_01v8_lvt", "MNB", -300, 350, SIZE["lvl_n2"], 0.15, "out", "stage_p", "vss", "vss")
-    s.wire_cap("CWO", 0, 300, "5f", "out", "vss")
-    return s
-
-
-# ----------------------------------------------------------------------------
-# lcvco_div4
-# ----------------------------------------------------------------------------
-
-def tspc(s, tag, x, clock, q, wn, wp):
-    hold = "hold" + tag
-    precharge = "pre" + tag
-    s.text(x - 50, -520, f"stage {tag}, toggles on rising {clock}")
-    s.mos("pfet_01v8", "MPD" + tag, x, -400, wp, 0.15, f"mid{tag}a", q, "vdd", "vdd")
-    s.mos("pfet_01v8", "MPC" + tag, x, -300, wp, 0.15, hold, clock, f"mid{tag}a", "vdd")
-    s.mos("nfet_01v8", "MND" + tag, x, -200, wn, 0.15, hold, q, "vss", "vss")
-    s.mos("pfet_01v8", "MPP" + tag, x + 250, -400, wp, 0.15, precharge, clock, "vdd", "vdd")
-    s.mos("nfet_01v8", "MNH" + tag, x + 250, -300, wn, 0.15, precharge, hold, f"mid{tag}b", "vss")
-    s.mos("nfet_01v8", "MNC" + tag, x + 250, -200, wn, 0.15, f"mid{tag}b", clock, "vss", "vss")
-    s.mos("pfet_01v8", "MPO" + tag, x + 500, -400, wp, 0.15, q, precharge, "vdd", "vdd")
-    s.mos("nfet_01v8", "MNO" + tag, x + 500, -300, wn, 0.15, q, clock, f"mid{tag}c", "vss")
-    s.mos("nfet_01v8", "MNE" + tag, x + 500, -200, wn, 0.15, f"mid{tag}c", precharge, "vss", "vss")
-
-
-def div4():
-    s = Sheet("lcvco_div4", "TSPC divide-by-4", GENERATOR)
-    s.port_column(-900, -800, [("in", "clk"), ("out", "out"), ("inout", "vdd"), ("inout", "vss")])
-    tspc(s, "1", -400, "clk", "half", SIZE["div1_n"], SIZE["div1_p"])
-    tspc(s, "2", 450, "half", "quarter", SIZE["div2_n"], SIZE["div2_p"])
-    s.text(-400, -30, "Each stage feeds its own output back as data, so any power-up state divides.")
-    inverter(s, "OUT", 1300, -400, "quarter", "out", SIZE["out_n"], SIZE["out_p"])
-    s.wire_cap("CWO", 1450, -150, "10f", "out", "vss")
-    return s
-
-
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
-    for leaf in (tail, cml, lvl, div4):
+    for leaf in (tail,):
         leaf().write(folder)

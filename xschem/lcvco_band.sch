@@ -422,27 +422,3 @@ C {sky130_fd_pr/res_high_po.sym} 3200 700 0 0 {name=RP14N W=0.35 L=29.6 model=re
 C {devices/lab_pin.sym} 3200 670 0 1 {name=l282 sig_type=std_logic lab=bot14_n}
 C {devices/lab_pin.sym} 3200 730 0 1 {name=l283 sig_type=std_logic lab=plate3}
 C {devices/lab_pin.sym} 3180 700 0 0 {name=l284 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 1140 0 0 {name=CW1 m=1 value=10f}
-C {devices/lab_pin.sym} 100 1110 0 1 {name=l285 sig_type=std_logic lab=tank_p}
-C {devices/lab_pin.sym} 100 1170 0 1 {name=l286 sig_type=std_logic lab=vss}
-T {wire estimate} 160 1120 0 0 0.25 0.25 {}
-C {devices/capa.sym} 220 1140 0 0 {name=CW2 m=1 value=10f}
-C {devices/lab_pin.sym} 220 1110 0 1 {name=l287 sig_type=std_logic lab=tank_n}
-C {devices/lab_pin.sym} 220 1170 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {wire estimate} 280 1120 0 0 0.25 0.25 {}
-C {devices/capa.sym} 340 1140 0 0 {name=CW3 m=1 value=2f}
-C {devices/lab_pin.sym} 340 1110 0 1 {name=l289 sig_type=std_logic lab=gate0}
-C {devices/lab_pin.sym} 340 1170 0 1 {name=l290 sig_type=std_logic lab=vss}
-T {wire estimate} 400 1120 0 0 0.25 0.25 {}
-C {devices/capa.sym} 460 1140 0 0 {name=CW4 m=1 value=4f}
-C {devices/lab_pin.sym} 460 1110 0 1 {name=l291 sig_type=std_logic lab=gate1}
-C {devices/lab_pin.sym} 460 1170 0 1 {name=l292 sig_type=std_logic lab=vss}
-T {wire estimate} 520 1120 0 0 0.25 0.25 {}
-C {devices/capa.sym} 580 1140 0 0 {name=CW5 m=1 value=6f}
-C {devices/lab_pin.sym} 580 1110 0 1 {name=l293 sig_type=std_logic lab=gate2}
-C {devices/lab_pin.sym} 580 1170 0 1 {name=l294 sig_type=std_logic lab=vss}
-T {wire estimate} 640 1120 0 0 0.25 0.25 {}
-C {devices/capa.sym} 700 1140 0 0 {name=CW6 m=1 value=8f}
-C {devices/lab_pin.sym} 700 1110 0 1 {name=l295 sig_type=std_logic lab=gate3}
-C {devices/lab_pin.sym} 700 1170 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {wire estimate} 760 1120 0 0 0.25 0.25 {}

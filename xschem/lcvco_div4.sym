@@ -2,7 +2,8 @@ v {xschem version=3.4.5 file_version=1.2
 * ------------------------------------------------------------------
 * lcvco_div4.sym    symbol of lcvco_div4
 * ------------------------------------------------------------------
-* Typed out by xschem/chain_leaves.py. Edit the script and rerun it, not this file.
+* Typed out by xschem/sheet.py, and kept by hand since its sheet was
+* drawn by hand. The pin boxes set the order of the subcircuit line.
 }
 G {}
 K {type=subcircuit

@@ -280,15 +280,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1250 0 0 {name=CB model=cap_mim_m3_1 W=50
 C {devices/lab_pin.sym} 1300 1220 0 1 {name=l185 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 1300 1280 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {5 pF to vss} 1360 1230 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1400 960 0 0 {name=CW1 m=1 value=5f}
-C {devices/lab_pin.sym} 1400 930 0 1 {name=l187 sig_type=std_logic lab=tank_p}
-C {devices/lab_pin.sym} 1400 990 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {wire estimate} 1460 940 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1520 960 0 0 {name=CW2 m=1 value=5f}
-C {devices/lab_pin.sym} 1520 930 0 1 {name=l189 sig_type=std_logic lab=tank_n}
-C {devices/lab_pin.sym} 1520 990 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {wire estimate} 1580 940 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1640 960 0 0 {name=CW3 m=1 value=10f}
-C {devices/lab_pin.sym} 1640 930 0 1 {name=l191 sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 1640 990 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {wire estimate} 1700 940 0 0 0.25 0.25 {}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# tank_leaves.py    tank leaf schematics: core, var, band
+# tank_leaves.py    varactor and band array sheets
 # ----------------------------------------------------------------------------
 import pathlib
 import sys
@@ -25,23 +25,6 @@ VAR_BIAS = dict(mirror_units=8, ref_l=7.6, diode_w=1000, diode_nf=100, hold_side
 
 # Band unit, MIM side and switch
 BAND = dict(side=17.4, switch_w=67, switch_nf=10, pull_l=29.6, mid_l=19.1)
-
-
-# ----------------------------------------------------------------------------
-# lcvco_core
-# ----------------------------------------------------------------------------
-
-def core():
-    s = Sheet("lcvco_core", "cross-coupled PMOS pair of the 0 V tank", GENERATOR)
-    s.port_column(-160, -400, [("inout", "tank_p"), ("inout", "tank_n"), ("inout", "tail")])
-
-    s.text(-160, -260, "pair\nfour fingers a side for an ABBA common-centroid layout\n"
-           "W 720 um a side sets gm Rp / 2 near 2 in band 15 at fast_hot for 0.6 pF differential", 0.3)
-    for finger in range(4):
-        x = 120 + 200 * finger
-        s.mos("pfet_01v8", f"M{1 + finger}", x, -60, 180, 0.15, "tank_p", "tank_n", "tail", "tail", nf=36)
-        s.mos("pfet_01v8", f"M{5 + finger}", x, 140, 180, 0.15, "tank_n", "tank_p", "tail", "tail", nf=36)
-    return s
 
 
 # ----------------------------------------------------------------------------
@@ -102,10 +85,6 @@ def var():
     s.res("RN", 1000, 1300, VAR_BIAS["filter_l"], "nbias", "nbias_filtered", "vss", note="20 kOhm")
     s.mim("CN", 1150, 1300, VAR_BIAS["filter_side"], "nbias_filtered", "vss", note="5 pF to vss")
     s.mim("CB", 1300, 1250, VAR_BIAS["hold_side"], "bias1", "vss", note="5 pF to vss")
-
-    s.wire_cap("CW1", 1400, 960, "5f", "tank_p", "vss")
-    s.wire_cap("CW2", 1520, 960, "5f", "tank_n", "vss")
-    s.wire_cap("CW3", 1640, 960, "10f", "vtune", "vss")
     return s
 
 
@@ -152,15 +131,10 @@ def band():
             s.res(f"RP{unit}P", x + 340, y + 60, BAND["pull_l"], plate_p, f"plate{bit}", "vss")
             s.res(f"RP{unit}N", x + 340, y + 200, BAND["pull_l"], plate_n, f"plate{bit}", "vss")
             unit += 1
-
-    s.wire_cap("CW1", 100, 1140, "10f", "tank_p", "vss")
-    s.wire_cap("CW2", 220, 1140, "10f", "tank_n", "vss")
-    for bit in range(4):
-        s.wire_cap(f"CW{3 + bit}", 340 + 120 * bit, 1140, f"{2 * (bit + 1)}f", f"gate{bit}", "vss")
     return s
 
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
-    for leaf in (core, var, band):
+    for leaf in (var, band):
         leaf().write(folder)
