@@ -11,11 +11,13 @@ CORNERS  := tt slow_cold fast_hot
 LEAVES   := lcvco_core lcvco_band lcvco_var lcvco_tail lcvco_cml lcvco_lvl lcvco_div4
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL      := rtl/lcvco_search.sv rtl/lcvco_search_cosim.sv
+DRAWN    := lcvco_core lcvco_band lcvco_var
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup tools schematics netlists rtl typical test unit logic signoff var-cv ramp crossings plots clean
+.PHONY: all setup tools schematics netlists layout extracted rtl typical test unit logic signoff var-cv ramp crossings plots clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl
+all: netlists layout extracted rtl
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -25,7 +27,7 @@ setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in ngspice xschem iverilog vvp yosys signoff; do \
+	@for tool in ngspice xschem magic iverilog vvp yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "missing PDK: $(XSCHEMRC)"; exit 1; }
 
@@ -47,6 +49,26 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(@D) --netlist_filename $*.spice $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# Each script draws its block in the current folder and writes NAME.gds there.
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see $(@D)/$*.log"; exit 1; }
+
+# Magic's extraction with its parallel fingers joined, which the benches
+# simulate; signoff extract also runs the match against the schematic.
+extracted: $(DRAWN:%=$(BUILD)/extracted/%.merged.spice)
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/fingers.py $(BUILD)/extracted/$*.spice
 
 rtl: $(BUILD)/rtl/lcvco_search.vvp
 
