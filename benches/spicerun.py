@@ -71,15 +71,27 @@ def pins(band, tail=(1, 0, 0), rst_n=1):
     return "\n".join(lines)
 
 
-def deck(corner, title, body, control, ramp=None):
+def schematic_leaves(names):
+    """Include lines for leaves that a bench takes from their schematic netlists."""
+    paths = [ROOT / "build" / "xschem" / f"{name}.spice" for name in names]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise RunError("no schematic netlist " + ", ".join(missing) + "; run make netlists")
+    return [f'.include "{path}"' for path in paths]
+
+
+def deck(corner, title, body, control, ramp=None, leaves=()):
     """A whole-circuit deck: models, cells, top level, inductor and harness.
 
     With ramp (a time such as "1u"), the supply rises from 0 V over that time.
+    leaves names cells that come from their schematic netlists, not from
+    signoff's cell list.
     """
     return "\n".join([
         f"* {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
+        *schematic_leaves(leaves),
         f'.include "{ROOT / "spice" / "lcvco.spice"}"',
         f'.include "{ROOT / "spice" / "lcvco_ind.spice"}"',
         ".param supply={vdd}",
