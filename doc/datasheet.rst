@@ -249,9 +249,12 @@ the bands about 0.9 V at the three corners, so that the searched band reaches
 5. Electrical characteristics
 =============================
 
-The figures below are from the schematic, with junction areas and estimated
-wire loads, and none is from an extracted layout. They come from one sign-off
-run of 2026-12-24 (``signoff run signoff/lcvco.toml``). The corners are tt
+The figures below are from the whole circuit with the core pair, band array
+and varactor block extracted from their layouts (capacitance only) and the
+other leaves from their schematics with junction areas and estimated wire
+loads. They come from one sign-off run of 2026-12-24 (``signoff run
+signoff/lcvco.toml``), except the phase noise estimate, which comes from a
+later run of its bench in band 1 (section 6). The corners are tt
 (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors)
 and fast_hot (ff, 1.89 V, 105 C, low resistors and capacitors). The limits
 are the specification's, except on the rows marked as the project's, which
@@ -268,27 +271,27 @@ were added for the review of the first whole circuit.
      - Unit
    * - Lowest frequency of all bands, vtune 0.3 to 1.5 V
      - at most 0.95
-     - 0.864
-     - 0.837
-     - 0.889
+     - 0.820
+     - 0.797
+     - 0.841
      - GHz
    * - Highest frequency of all bands, vtune 0.3 to 1.5 V
      - at least 1.35
-     - 1.736
-     - 1.779
-     - 1.652
+     - 1.437
+     - 1.457
+     - 1.388
      - GHz
    * - Least overlap of adjacent bands serving 0.95 to 1.35 GHz
      - at least 0
      - 39.2
-     - 38.9
-     - 33.9
+     - 39.6
+     - 35.4
      - MHz
    * - Kvco max/min at every point of 0.5 to 1.3 V, worst band
      - at most 3.0
-     - 2.24
-     - 2.45
-     - 2.41
+     - 2.34
+     - 2.56
+     - 2.39
      -
    * - Tuning steps of the wrong sign over 0.3 to 1.5 V, every band (project)
      - 0
@@ -298,33 +301,33 @@ were added for the review of the first whole circuit.
      -
    * - Kvco max/min at 0.9 V over the serving bands (stretch)
      - at most 3.5
-     - 3.40
-     - 3.56
-     - 3.63
+     - 3.23
+     - 3.52
+     - 2.73
      -
    * - Coupled slice gain at 1, 3 and 10 MHz against DC, worst (project)
      - at most 10
-     - 5.4
-     - 4.9
+     - 5.5
+     - 5.0
      - 6.0
      - %
    * - Least differential swing
      - at least 0.8
-     - 2.01
-     - 2.29
-     - 1.67
+     - 1.77
+     - 1.97
+     - 1.50
      - Vpp
    * - Supply pushing at 0.9 V, worst band
      - at most 25
-     - 15.3
-     - 14.8
-     - 8.1
+     - 11.5
+     - 10.2
+     - 6.0
      - MHz/V
    * - Start-up, 1 fC seed to 90 % of swing
      - at most 300
-     - 8
-     - 8
      - 12
+     - 10
+     - 16
      - ns
    * - Search, reset release to done
      - at most 1500
@@ -334,19 +337,19 @@ were added for the review of the first whole circuit.
      - ns
    * - Searched band at 0.4 V
      - at least 1.25
-     - 1.335
-     - 1.329
-     - 1.317
+     - 1.354
+     - 1.295
+     - 1.315
      - GHz
    * - Searched band at 1.4 V
      - at most 1.25
-     - 1.193
-     - 1.184
-     - 1.198
+     - 1.201
+     - 1.154
+     - 1.194
      - GHz
    * - Divided output after the search, 0.9 V
      - 300 to 325
-     - 314.5
+     - 317.2
      -
      -
      - MHz
@@ -376,25 +379,25 @@ were added for the review of the first whole circuit.
      - mW
    * - Least band step under mismatch, 30 samples
      - at least 0
-     - 292.2
+     - 286.7
      -
      -
      - fF
    * - Phase noise at 1 MHz from 1.25 GHz, estimate (stretch)
      - at most -115
-     - -117.1
+     - -116.3
      -
      -
      - dBc/Hz
 
-The stretch row on the Kvco spread across bands is missed by 0.06 and 0.13 at
-slow_cold and fast_hot. The tail steps 5 units a band, so the swing rises with
+The stretch row on the Kvco spread across bands is missed by 0.02 at
+slow_cold. The tail steps 5 units a band, so the swing rises with
 the band code and Kvco at 0.9 V falls in the lower bands. That step is kept
 because it holds the band-15 swing at slow_cold near 0.55 V, which the main
 row needs there.
 
 The search and its reach were also run with 5 fixed-seed mismatch samples at
-tt, in the same sign-off run. The search ended in band 4 in every sample, and
+tt, in the same sign-off run. The search ended in band 1 in every sample, and
 the spread of the samples is given in the following table.
 
 .. list-table::
@@ -407,13 +410,13 @@ the spread of the samples is given in the following table.
      - Unit
    * - Searched band at 0.4 V
      - at least 1.25
-     - 1.333
-     - 1.336
+     - 1.353
+     - 1.354
      - GHz
    * - Searched band at 1.4 V
      - at most 1.25
-     - 1.193
-     - 1.193
+     - 1.200
+     - 1.202
      - GHz
    * - Tank over divided frequency
      - 3.99 to 4.01
@@ -438,21 +441,21 @@ given in the following table.
    * - Largest varactor gate-to-well voltage (tune bench)
      - 2.05
      - 2.13
-     - 1.97
+     - 1.96
      - V
    * - Least tank envelope during the search (cal bench)
-     - 0.205
-     - 0.208
-     - 0.177
+     - 0.229
+     - 0.218
+     - 0.197
      - V
    * - Supply to a coupled slice gate at 50 MHz (var_ac bench)
-     - -68.0
+     - -68.1
      - -69.4
      - -64.9
      - dB
    * - Varactor C-V midpoint (var_cv bench)
      - 0.85
-     - 0.94
+     - 0.93
      - 0.81
      - V
    * - Tail line step when the tail code steps (tail_step bench)
@@ -461,19 +464,19 @@ given in the following table.
      - 1.04
      - mV
    * - Band 7 at 0.9 V reached by a 0.1 V step, 1.5 us later, against its own operating point (tune bench)
+     - -0.18
      - -0.23
-     - -0.27
-     - -0.13
+     - -0.10
      - MHz
    * - Searched band
-     - 4
-     - 4
-     - 4
+     - 1
+     - 2
+     - 1
      -
 
 The tuning curves of every band at the three corners are shown below. Each
 plot was made by ``doc/plot_tuning.py`` (``make plots``) from the tune bench
-of the sign-off run of 2026-12-24, on the schematic. The shaded strip is 0.95
+of the sign-off run of 2026-12-24, with the drawn blocks extracted. The shaded strip is 0.95
 to 1.35 GHz.
 
 .. image:: tuning_tt.png
@@ -485,7 +488,11 @@ to 1.35 GHz.
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so phase noise is an estimate from .noise and says so. The pn bench
-adds two terms at 1 MHz from 1.25 GHz in band 4 at 0.9 V.
+adds two terms at 1 MHz from 1.25 GHz in band 1 at 0.9 V, the band that the
+search picks at tt, whose tank runs at 1.259 GHz there with the drawn blocks
+extracted. The run of 2026-12-24 (``signoff sim signoff/lcvco.toml pn
+--corner tt``) gave a Leeson term of -125.3 dBc/Hz and a bias term of
+-116.9 dBc/Hz, -116.3 dBc/Hz in all.
 
 The Leeson term takes the differential parallel resistance and Q of the tank
 from an .ac run, and the tail current noise at twice the carrier from .noise.
@@ -543,7 +550,7 @@ following table.
      - lcvco_band
      - AC capacitance of every code, 30 mismatch samples
    * - pn
-     - whole circuit in band 4
+     - whole circuit in band 1
      - .ac tank loss, .noise of the tail and of bias1, transients for Kvco
        and the share of bias1
    * - tail_step
@@ -552,6 +559,13 @@ following table.
    * - var_cv
      - lcvco_var
      - large-signal C-V at 1.25 GHz and 0.45 V peak
+
+The drawn blocks have configurations of their own (section 8). Their benches
+are core (whole circuit with the drawn core, bands 0 and 15 at 0.9 V, tank
+swing), var (whole circuit with the drawn varactors, bands 0 and 15 on the
+17-point grid of tune) and band, the same deck as above on the drawn array.
+In the core and var benches the other leaves come from their schematic
+netlists.
 
 Benches feed vtune through 1 kOhm, ibias from 1 MOhm and 0.5 pF, control pins
 through 1 kOhm (clk_ref and rst_n through 200 Ohm with 100 ps edges), and load
@@ -690,3 +704,88 @@ swings further.
 
 The rows not yet built (model, logic bench and flow) and every other open item
 are listed in ``signoff/pending``.
+
+8. Layout
+=========
+
+The core pair, the band array and the varactor block are drawn by one short
+Magic script each (``layout/``), from the kit's device generators, and built
+by ``make layout``. The inductor stays off the core as a model, and tank_p and
+tank_n are labelled on metal5 for it. Each block has one p-tap ring on vss,
+its only substrate tie. The areas and extracted wiring capacitances below are
+from the sign-off runs of the three block configurations on 2026-12-24, which
+passed DRC (the kit's KLayout deck and Magic's full rules, antenna and density
+rules not run) and LVS with capacitance-only extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Arrangement
+   * - lcvco_core
+     - 78.7 x 24.0
+     - 1888
+     - 724
+     - two rows of 148 fingers, A B B A over B A A B, two shorted dummies at
+       each row end, n-tap ring on tail inside the p-tap ring
+   * - lcvco_band
+     - 167.6 x 161.2
+     - 27017
+     - 2423
+     - 30 MIM units in a 6 x 5 grid, each bit centred on the array with its p
+       and n units interleaved, switch between the two MIMs of a unit, pulls
+       below, drivers and vmid along the bottom edge
+   * - lcvco_var
+     - 350 x 216
+     - 75742
+     - 5303
+     - slices as rows of 82 fingers with p and n fingers interleaved and
+       dummy end fingers, coupling MIMs under the metal5 tank straps, bias
+       line along the bottom edge in its own wells
+
+The pictures below are drawn from the GDS by ``doc/plot_layout.py``.
+
+.. image:: lcvco_core_layout.png
+.. image:: lcvco_band_layout.png
+.. image:: lcvco_var_layout.png
+
+Each block's own configuration holds its locked row on the drawn block, with
+the other leaves from their schematic netlists. The figures of the following
+table are from those runs (extracted). The band array's row is judged with 30
+mismatch samples at tt, and its slow_cold and fast_hot figures are single
+nominal runs of the same bench (``signoff sim``, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - core.swing_vpp, bands 0 and 15 at 0.9 V (Vpp)
+     - at least 0.8
+     - 2.106
+     - 2.425
+     - 1.702
+   * - var.kvco_ratio over 0.5 to 1.3 V, bands 0 and 15
+     - at most 3.0
+     - 2.387
+     - 2.395
+     - 2.467
+   * - band.min_step_ff (fF)
+     - at least 0
+     - 287.2
+     - 330.8
+     - 252.0
+
+The core configuration simulates Magic's netlist as extracted, one
+transistor a finger. The whole-circuit benches and the varactor configuration
+simulate the extraction with its parallel fingers joined into multi-finger
+devices (``make extracted``), because ngspice runs the 1518 separate fingers
+of the three blocks about 30 times slower. On the core at tt both netlists
+give band 0 at 0.9 V within 0.06 MHz of each other (1488.3 MHz) and swings of
+2.061 and 2.106 Vpp.

@@ -273,3 +273,61 @@ the swing at slow_cold is 0.55 V or more and no step has the wrong sign at any
 corner or crossing, but an amplitude loop that holds the swing lower must
 recheck the kvco_sign row.
 
+
+5. Layout
+=========
+
+5.1 One transistor a finger
+---------------------------
+
+Magic extracts every gate finger as its own transistor, 1518 in the core,
+band array and varactor together. A 45 ns whole-circuit transient with the
+schematic's devices split that way took 122 s of CPU against 3.7 s. The
+benches of the whole circuit now simulate the extraction with its parallel
+fingers joined into one multi-finger device each (``layout/fingers.py``, run
+by ``make extracted``), keeping every extracted capacitor. On the drawn core at
+tt the joined netlist gave 1488.29 MHz and 2.061 Vpp in band 0 at 0.9 V, and
+the netlist of single fingers 1488.35 MHz and 2.106 Vpp. The configuration
+of the core itself simulates Magic's netlist of single fingers.
+
+5.2 No substrate tie in the core
+--------------------------------
+
+The pair sits in one n-well on ``tail`` and had no port on the substrate, so
+the drawn core could not carry a guard ring. lcvco_core gained a ``vss`` port
+with no device on it, and the layout ties a p-tap ring around the well to it.
+
+5.3 Extraction copied back onto itself
+--------------------------------------
+
+With ``extracted`` set in a configuration, ``signoff extract`` on that
+configuration wrote the joined netlist back as Magic's, so a layout change
+never reached the benches, and on a clean build it stopped for want of the
+joined file. ``make extracted`` uses a configuration of its own
+(``layout/extract.toml``) that only names the layouts.
+
+5.4 Tank straps over the other side
+-----------------------------------
+
+In the first band array the metal5 straps of one tank side crossed the top
+plates of the other side in the middle column, which put 127 fF between
+tank_p and tank_n. The middle column ties its N plates sideways and its P
+plates to a spine between the pair, and the direct coupling fell to 7 fF.
+
+5.5 Band array off capacitance
+------------------------------
+
+Extracted at tt, the array holds 556 fF with every bit cleared against 225 fF
+in the schematic. Most of the rise comes from the kit's MIM cell itself,
+which Magic extracts with 27.4 fF between its plates beside the device and
+1.8 fF from the top plate to the substrate, about 410 fF a side over 15
+units. The extraction is used as Magic gives it, which places the bands
+lower than the schematic does.
+
+5.6 Locked core row with schematic leaves
+-----------------------------------------
+
+The configuration of the core first listed all seven leaves as cells, and
+signoff failed the swing row because six of them have no layout. The bench
+now takes those six from their schematic netlists itself, and the core is
+the configuration's only cell.

@@ -28,49 +28,73 @@ The datasheet is `doc/datasheet.rst`. Design failures met on the way are in
 ## Results
 
 The table below gives each row at the three corners (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V,
--40 C; fast_hot: ff, 1.89 V, 105 C). Every figure is from the schematic, with junction areas and
-estimated wire loads, and none is from an extracted layout, because no block is drawn yet. All come
-from one `signoff run signoff/lcvco.toml` of 2026-12-24 on the design of this commit. Rows marked
-(project) are the project's own, the rest are the specification's.
+-40 C; fast_hot: ff, 1.89 V, 105 C). Every figure is from the whole circuit with the three drawn
+blocks (lcvco_core, lcvco_band, lcvco_var) extracted from their layouts with capacitance only and the
+other leaves (tail, CML buffer, level stage, divider) from their schematics with junction areas and
+estimated wire loads. All come from one `signoff run signoff/lcvco.toml` of 2026-12-24 on the design
+of this commit (signoff labels these rows "on the schematic", because four leaves have no layout).
+Rows marked (project) are the project's own, the rest are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| coverage_low (GHz) | at most 0.95 | 0.864 | 0.837 | 0.889 | met |
-| coverage_high (GHz) | at least 1.35 | 1.736 | 1.779 | 1.652 | met |
-| band_overlap (MHz) | at least 0 | 39.2 | 38.9 | 33.9 | met |
-| kvco_ratio, every point of 0.5 to 1.3 V | at most 3.0 | 2.24 | 2.45 | 2.41 | met |
-| kvco_spread (stretch) | at most 3.5 | 3.40 | 3.56 | 3.63 | missed (stretch) |
-| swing (Vpp) | at least 0.8 | 2.01 | 2.29 | 1.67 | met |
-| pushing (MHz/V) | at most 25 | 15.3 | 14.8 | 8.1 | met |
-| startup from a 1 fC seed (ns) | at most 300 | 8 | 8 | 12 | met |
+| coverage_low (GHz) | at most 0.95 | 0.820 | 0.797 | 0.841 | met |
+| coverage_high (GHz) | at least 1.35 | 1.437 | 1.457 | 1.388 | met |
+| band_overlap (MHz) | at least 0 | 39.2 | 39.6 | 35.4 | met |
+| kvco_ratio, every point of 0.5 to 1.3 V | at most 3.0 | 2.34 | 2.56 | 2.39 | met |
+| kvco_spread (stretch) | at most 3.5 | 3.23 | 3.52 | 2.73 | missed (stretch) |
+| swing (Vpp) | at least 0.8 | 1.77 | 1.97 | 1.50 | met |
+| pushing (MHz/V) | at most 25 | 11.5 | 10.2 | 6.0 | met |
+| startup from a 1 fC seed (ns) | at most 300 | 12 | 10 | 16 | met |
 | search_time (ns) | at most 1500 | 1427 | 1427 | 1427 | met |
-| reach_low, f at 0.4 V (GHz) | at least 1.25 | 1.335 | 1.329 | 1.317 | met |
-| reach_high, f at 1.4 V (GHz) | at most 1.25 | 1.193 | 1.184 | 1.198 | met |
-| function_typical, fdiv (MHz) | 300 to 325 | 314.5 | | | met |
+| reach_low, f at 0.4 V (GHz) | at least 1.25 | 1.354 | 1.295 | 1.315 | met |
+| reach_high, f at 1.4 V (GHz) | at most 1.25 | 1.201 | 1.154 | 1.194 | met |
+| function_typical, fdiv (MHz) | 300 to 325 | 317.2 | | | met |
 | function_corners, div_ratio | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | met |
 | power (mW) | at most 20 | 16.5 | | | met |
-| band_monotonic, 30 samples (fF) | at least 0 | 292.2 | | | met |
-| phase_noise, estimate (dBc/Hz, stretch) | at most -115 | -117.1 | | | met |
+| band_monotonic, 30 samples (fF) | at least 0 | 286.7 | | | met |
+| phase_noise, estimate in band 1 (dBc/Hz, stretch) | at most -115 | -116.3 | | | met |
 | kvco_sign, wrong-sign steps over 0.3 to 1.5 V (project) | 0 | 0 | 0 | 0 | met |
-| var_gain, slice gain at 1 to 10 MHz against DC (%, project) | at most 10 | 5.4 | 4.9 | 6.0 | met |
+| var_gain, slice gain at 1 to 10 MHz against DC (%, project) | at most 10 | 5.5 | 5.0 | 6.0 | met |
 | div_ratio_top, band 0 at 0.3 V (project) | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | met |
 | div_ratio_bottom, band 15 at 1.5 V (project) | 3.99 to 4.01 | 4.000 | 4.000 | 4.000 | met |
-| reach_low_mismatch, 5 samples (GHz, project) | at least 1.25 | 1.333 | | | met |
-| reach_high_mismatch, 5 samples (GHz, project) | at most 1.25 | 1.193 | | | met |
+| reach_low_mismatch, 5 samples (GHz, project) | at least 1.25 | 1.353 | | | met |
+| reach_high_mismatch, 5 samples (GHz, project) | at most 1.25 | 1.202 | | | met |
 | div_ratio_mismatch, 5 samples (project) | 3.99 to 4.01 | 4.000 | | | met |
 | model_agreement (%) | at most 1.5 | | | | pending: model not built |
 | logic_bench, logic_reset | 0 | | | | pending: logic bench not built |
 | flow_route, flow_setup, flow_hold | 0 | | | | pending: flow not built |
 
-The search ends in band 4 at every corner and in every mismatch sample. Its target of 157 counts
-(1.227 GHz) leaves the least margins of the reach rows at 67 MHz (reach_low, fast_hot) and 52 MHz
-(reach_high, fast_hot), and 83 and 57 MHz under mismatch. The stretch row kvco_spread is missed
-because the tail now steps 5 units a band, which holds the swing near 0.55 V at slow_cold in band 15,
-where the varactor needs it. Figures without a limit, from the same run: the largest varactor
-gate-to-well voltage is 2.05 V at tt, 2.13 V at slow_cold and 1.97 V at fast_hot, above the 1.8 V
-rating of the device at the ends of the tuning range until the amplitude loop bounds the swing. The
-least tank envelope during the search is 0.18 to 0.21 V, the supply reaches a coupled slice gate at
--65 to -69 dB at 50 MHz, and the varactor's C-V midpoint lies at 0.81 to 0.94 V.
+The search ends in band 1 at tt and fast_hot and in band 2 at slow_cold, and in band 1 in every
+mismatch sample. The least margins are 38 MHz on coverage_high (fast_hot), 45 MHz on reach_low
+(slow_cold) and 49 MHz on reach_high (tt). The phase noise estimate is taken in band 1, the band that
+the search picks at tt (1.259 GHz at 0.9 V), from a `signoff sim signoff/lcvco.toml pn --corner tt`
+run of 2026-12-24 made after that sign-off run. Its bias term is -116.9 dBc/Hz and its Leeson term
+-125.3 dBc/Hz. The stretch row kvco_spread is missed by 0.02 at slow_cold.
+Figures without a limit, from the same run: the largest varactor gate-to-well voltage is 2.05 V at
+tt, 2.13 V at slow_cold and 1.96 V at fast_hot, above the 1.8 V rating of the device at the ends of
+the tuning range until the amplitude loop bounds the swing. The least tank envelope during the
+search is 0.20 to 0.23 V, the supply reaches a coupled slice gate at -65 to -69 dB at 50 MHz, and the
+varactor's C-V midpoint lies at 0.81 to 0.93 V.
+
+The drawn blocks lower every band, because extraction adds capacitance on the tank. The frequencies
+at 0.9 V tuning in the following table are from `tune` at tt: on the schematic of every leaf (a
+`signoff sim --schematic` run of 2026-12-24, where the drawn blocks' sheets carry no wire estimate)
+and with the three blocks extracted (the sign-off run above).
+
+| Band at 0.9 V (GHz, tt) | Schematic | Extracted |
+|---|---|---|
+| 0 | 1.569 | 1.330 |
+| 4 | 1.260 | 1.127 |
+| 15 | 0.891 | 0.842 |
+
+Each drawn block has its own configuration with its locked row on the drawn block alone, and each
+ended `SIGNOFF PASS` on 2026-12-24 (extracted):
+
+| Block | Area (um2) | Wiring (fF) | Row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| lcvco_core | 1888 | 724 | core.swing_vpp at least 0.8 Vpp | 2.106 | 2.425 | 1.702 |
+| lcvco_band | 27017 | 2423 | band.min_step_ff at least 0 fF, 30 samples at tt | 287.2 | | |
+| lcvco_var | 75742 | 5303 | var.kvco_ratio at most 3.0 | 2.387 | 2.395 | 2.467 |
 
 ## Tools
 
@@ -81,9 +105,12 @@ The project needs these tools on the machine. They are not installed by the proj
 | `signoff` | the project's sign-off command (`signoff help`); it runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 with XSPICE and `ivlng` | every simulation, and the band search inside ngspice through d_cosim |
 | xschem | netlists of the leaf schematics |
+| Magic 8.3.629 | the drawn blocks from their scripts, and the extraction inside `signoff` |
+| netgen | the comparison of each sheet drawn by hand with the generated one it replaced (once, outside CI) |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout pictures in `doc/` (outside CI) |
 | Icarus Verilog 13 | the search for d_cosim and its own testbench |
 | Yosys with read_slang | synthesis check of the search |
-| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models and xschem symbols |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic's technology and device generators |
 
 Python packages (numpy, pytest) are installed from `requirements.txt` by both commands below. Every
 package named here is served, so nothing stands in for another.
@@ -100,46 +127,47 @@ make typical    # whole circuit at typical: search from reset, divided output, r
 make test       # measurement tests, logic testbench, then signoff run on every configuration
 ```
 
-`.ci/run` calls `make test`. Other targets: `make schematics` types out the leaf sheets again
-from `xschem/*_leaves.py`, `make var-cv` runs the varactor C-V bench at the three corners,
-`make ramp` runs the search after a 1 us supply ramp with rst_n released at 2 us at the three
-corners, `make crossings` runs the shortest bench of each block at the four corner crossings
-(`benches/crossings.toml`), and `make plots` draws the tuning curves of the datasheet from the last
-sign-off run.
+`.ci/run` calls `make test`. Other targets: `make layout` draws the three blocks in Magic into
+`build/layout/`, `make extracted` extracts them and joins their parallel fingers for the benches,
+`make schematics` types out the generated sheets (band array, varactor, tail) again from
+`xschem/*_leaves.py`, `make var-cv` runs the varactor C-V bench at the three corners, `make ramp`
+runs the search after a 1 us supply ramp with rst_n released at 2 us at the three corners,
+`make crossings` runs the shortest bench of each block at the four corner crossings
+(`benches/crossings.toml`, schematic only), and `make plots` draws the tuning curves of the
+datasheet from the last sign-off run. `$PYTHON_EXE doc/plot_layout.py` draws the layout pictures.
 
 ## CPU time
 
 The ngspice CPU time of one run of each bench at one corner, on this machine (8 cores), is given
-below, from the sign-off run of the results table. The command benches run up to 4 ngspice
+below, from the sign-off runs of the results tables. The command benches run up to 4 ngspice
 processes at once, and a mismatch sample is one more run of its bench.
 
 | Bench | Corners | CPU a corner |
 |---|---|---|
-| tune | 3 | 1016 to 1051 s |
-| push | 3 | 116 to 123 s |
-| cal | 3, and 5 mismatch samples at tt | 176 to 182 s |
-| span | 3 | 36 s |
-| power | tt | 7 s |
-| var_ac | 3 | 2 to 3 s |
-| pn | tt | 24 s |
+| tune | 3 | 1085 to 1110 s |
+| push | 3 | 124 to 128 s |
+| cal | 3, and 5 mismatch samples at tt | 197 to 215 s |
+| span | 3 | 41 to 44 s |
+| power | tt | 9 s |
+| var_ac | 3 | 2 s |
+| pn | tt | 21 s |
 | band (30 samples) | tt | 20 s |
-| tail_step, var_cv | 3 | 2 s, 31 s |
-| ramp (make ramp, outside CI) | 3 | 318 to 321 s |
+| core (lcvco_core) | 3 | not printed; the whole spec check of lcvco_core took 18 s of wall time |
+| var (lcvco_var) | 3 | 110 to 111 s |
+| ramp (make ramp, outside CI) | 3 | 318 to 321 s (schematic) |
 
-The whole CI (`.ci/run` on a clean clone of commit c1e0a0e with an empty HOME, 2026-12-24) took
-14 min 44 s of wall time and 108 min of CPU, almost all of it in `signoff run` (spec check 876 s).
-It ended `SIGNOFF OPEN`, and its figures were identical to those of the results table, which come
-from a `signoff run` of the same design in the working tree.
+CI_TIME_PLACEHOLDER
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols, typed out by `tank_leaves.py` and `chain_leaves.py` |
+| `xschem/` | leaf schematics and symbols; core, CML, level stage and divider drawn by hand, band array, varactor and tail typed out by `tank_leaves.py` and `chain_leaves.py` |
+| `layout/` | Magic scripts of the drawn blocks, the extraction configuration and the finger joiner |
 | `spice/` | hand-written top level `lcvco` and the inductor model `lcvco_ind` |
 | `rtl/` | `lcvco_search` and its d_cosim wrapper |
 | `benches/` | ngspice decks, bench scripts and the measurement code |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (whole circuit and the three drawn blocks), the locked limits and the pending list |
 | `tests/` | measurement tests, logic testbench, planted faults and test inputs |
 | `doc/` | datasheet, design notes and review |
 
