@@ -331,3 +331,10 @@ The configuration of the core first listed all seven leaves as cells, and
 signoff failed the swing row because six of them have no layout. The bench
 now takes those six from their schematic netlists itself, and the core is
 the configuration's only cell.
+
+5.7 Layout drawn over a saved cell
+----------------------------------
+
+An early varactor script loaded the lcvco_var.mag that a previous run had left
+in the build folder and drew over it, which shorted nets in LVS. The script
+now creates the cell in memory before it draws.

@@ -32,7 +32,8 @@ The table below gives each row at the three corners (tt: 1.8 V, 27 C; slow_cold:
 blocks (lcvco_core, lcvco_band, lcvco_var) extracted from their layouts with capacitance only and the
 other leaves (tail, CML buffer, level stage, divider) from their schematics with junction areas and
 estimated wire loads. All come from one `signoff run signoff/lcvco.toml` of 2026-12-24 on the design
-of this commit (signoff labels these rows "on the schematic", because four leaves have no layout).
+of commit 6989460, which CI repeated with the same figures on commit 617ba2f (signoff labels these
+rows "on the schematic", because four leaves have no layout).
 Rows marked (project) are the project's own, the rest are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
@@ -68,7 +69,7 @@ The search ends in band 1 at tt and fast_hot and in band 2 at slow_cold, and in 
 mismatch sample. The least margins are 38 MHz on coverage_high (fast_hot), 45 MHz on reach_low
 (slow_cold) and 49 MHz on reach_high (tt). The phase noise estimate is taken in band 1, the band that
 the search picks at tt (1.259 GHz at 0.9 V), from a `signoff sim signoff/lcvco.toml pn --corner tt`
-run of 2026-12-24 made after that sign-off run. Its bias term is -116.9 dBc/Hz and its Leeson term
+run of 2026-12-24 made after that sign-off run, and the CI run gave the same. Its bias term is -116.9 dBc/Hz and its Leeson term
 -125.3 dBc/Hz. The stretch row kvco_spread is missed by 0.02 at slow_cold.
 Figures without a limit, from the same run: the largest varactor gate-to-well voltage is 2.05 V at
 tt, 2.13 V at slow_cold and 1.96 V at fast_hot, above the 1.8 V rating of the device at the ends of
@@ -156,7 +157,12 @@ processes at once, and a mismatch sample is one more run of its bench.
 | var (lcvco_var) | 3 | 110 to 111 s |
 | ramp (make ramp, outside CI) | 3 | 318 to 321 s (schematic) |
 
-CI_TIME_PLACEHOLDER
+The whole CI (`.ci/run` on a clean clone of commit 617ba2f with a copy of shared beside it and an
+empty HOME, 2026-12-24) took 14 min 50 s of wall time and 103.5 min of CPU, almost all of it in the
+four `signoff run`s (spec check of lcvco.toml 769 s). It ran 73 measurement tests and the 47 logic
+cases, and ended `SIGNOFF OPEN` for lcvco.toml and `SIGNOFF PASS` for lcvco_core, lcvco_band and
+lcvco_var. Its figures were identical to those of the results table, and its phase noise figures
+to those of the later pn run.
 
 ## Repository
 
