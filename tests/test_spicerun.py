@@ -66,3 +66,16 @@ def test_unknown_subcircuit_fails(tmp_path):
 def test_fallback_in_a_log_fails():
     assert spicerun.FAILURES.search("Note: Transient op started")
     assert not spicerun.FAILURES.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed")
+
+
+def test_missing_schematic_leaf_fails():
+    with pytest.raises(spicerun.RunError, match="no schematic netlist"):
+        spicerun.schematic_leaves(["lcvco_nosuchleaf"])
+
+
+def test_schematic_leaf_is_included(tmp_path, monkeypatch):
+    netlist = tmp_path / "build" / "xschem" / "lcvco_tail.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt lcvco_tail a b\n.ends\n")
+    monkeypatch.setattr(spicerun, "ROOT", tmp_path)
+    assert spicerun.schematic_leaves(["lcvco_tail"]) == [f'.include "{netlist}"']
