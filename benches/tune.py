@@ -49,17 +49,26 @@ def step_control():
     ])
 
 
+def grid_job(corner, band, name, leaves=()):
+    """The deck of one band over the VTUNE grid, and the outputs that it writes."""
+    folder = corner.folder / f"band{band:02d}"
+    folder.mkdir(exist_ok=True)
+    body = spicerun.pins(band) + "\n.param tune_level=0.9\nv_tune_source vtune_in 0 {tune_level}"
+    path = folder / f"{name}.sp"
+    path.write_text(spicerun.deck(corner, f"{name} band {band}", body, point_control(VTUNE), leaves=leaves))
+    return path, [f"point{index:02d}.txt" for index in range(len(VTUNE))]
+
+
+def grid_points(corner, band):
+    """(vtune, time, tank_p, tank_n) of each grid point of one band."""
+    folder = corner.folder / f"band{band:02d}"
+    for index, vtune in enumerate(VTUNE):
+        yield (vtune, *measure.read_columns(folder / f"point{index:02d}.txt", 3))
+
+
 def main():
     corner = spicerun.Corner()
-    jobs = []
-
-    # decks
-    for band in BANDS:
-        folder = corner.folder / f"band{band:02d}"
-        folder.mkdir(exist_ok=True)
-        body = spicerun.pins(band) + "\n.param tune_level=0.9\nv_tune_source vtune_in 0 {tune_level}"
-        (folder / "tune.sp").write_text(spicerun.deck(corner, f"tune band {band}", body, point_control(VTUNE)))
-        jobs.append((folder / "tune.sp", [f"point{index:02d}.txt" for index in range(len(VTUNE))]))
+    jobs = [grid_job(corner, band, "tune") for band in BANDS]
 
     folder = corner.folder / "step"
     folder.mkdir(exist_ok=True)
@@ -72,10 +81,8 @@ def main():
     # curves
     curves, swings, stress = {}, [], []
     for band in BANDS:
-        folder = corner.folder / f"band{band:02d}"
         freqs = []
-        for index, vtune in enumerate(VTUNE):
-            time, tank_p, tank_n = measure.read_columns(folder / f"point{index:02d}.txt", 3)
+        for vtune, time, tank_p, tank_n in grid_points(corner, band):
             differential = tank_p - tank_n
             freqs.append(measure.frequency(time, differential, start=MEASURE_FROM))
             swings.append(measure.peak_to_peak(time, differential, start=MEASURE_FROM))
