@@ -22,14 +22,17 @@ module lcvco_search (
     // Sequence constants
     // ------------------------------------------------------------------------
 
-    // The check waits one cycle longer than a trial after its window. A
-    // clk_div slow enough to still be counting by then gives under 8 edges a
-    // counter, so a count torn by the read cannot pass the floor.
+    // Each counter stops within three clk_div periods of window falling, and
+    // the sum is read three clk_ref cycles (24 ns) after it. That leaves
+    // 8.5 ns for the read path down to a 220 MHz clk_div (band 12 at 0.9 V
+    // and slow_cold), the slowest code tried for a target of 0.95 GHz or
+    // more. With two cycles the count could tear at ss_n40C_1v60 below
+    // about 300 MHz.
 
     localparam int CHECK_WINDOW = 8;
     localparam int TRIAL_WINDOW = 32;
     localparam int CHECK_STOP   = 3;
-    localparam int TRIAL_STOP   = 2;
+    localparam int TRIAL_STOP   = 3;
     localparam int FLOOR        = 16;
     localparam int RETRIES      = 4;
 
@@ -70,8 +73,12 @@ module lcvco_search (
 
     assign rst_sync_n = reset_pipe[1];
 
-    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
-        if (!rst_sync_n)
+    // The mode synchronizer is cleared by rst_n, not by rst_sync_n, so it
+    // already holds manual when the sequencer leaves reset, and a reset in
+    // manual mode never raises busy.
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
             manual_pipe <= 2'b00;
         else
             manual_pipe <= {manual_pipe[0], manual};
@@ -216,10 +223,12 @@ module lcvco_search (
             end
         endcase
 
+        // band_manual is a static setting, so it is sampled without a
+        // synchronizer
         if (manual_sync) begin
             state_next = IDLE;
             step_next  = 6'd0;
-            band_next  = 4'b0000;
+            band_next  = band_manual;
             fail_next  = 1'b0;
         end
     end
@@ -245,7 +254,7 @@ module lcvco_search (
             band_q        <= band_next;
             fail_q        <= fail_next;
             busy_q        <= (state_next == CHECK) || (state_next == TRIAL);
-            done_q        <= (state_next == FINISH);
+            done_q        <= (state_next == FINISH) || manual_sync;
             count_clear_n <= !(((state_next == CHECK) || (state_next == TRIAL))
                                && (step_next == 6'(CLEAR_STEP)));
             window        <= ((state_next == CHECK)
@@ -261,9 +270,14 @@ module lcvco_search (
     // Outputs
     // ------------------------------------------------------------------------
 
-    assign band = manual ? band_manual : band_q;
-    assign busy = !manual && busy_q;
-    assign done = manual || done_q;
-    assign fail = !manual && fail_q;
+    // Every output is a register, so a toggle of manual moves each output
+    // once, at a clk_ref edge. Manual mode takes effect two to three clk_ref
+    // cycles after manual changes, and reset clears the outputs in manual
+    // mode too.
+
+    assign band = band_q;
+    assign busy = busy_q;
+    assign done = done_q;
+    assign fail = fail_q;
 
 endmodule

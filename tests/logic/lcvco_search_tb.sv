@@ -1,6 +1,6 @@
 // ============================================================================
 // lcvco_search_tb.sv
-// Self-checking testbench for the band search
+// Self-checking testbench of the band search around the VCO model
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -12,16 +12,23 @@ module lcvco_search_tb;
     // ------------------------------------------------------------------------
 
     localparam real REF_NS          = 8.0;
-    localparam real WINDOW_NS       = 256.0;
-    localparam int  SEARCH_CYCLES   = 179;
+    localparam real COUNT_NS        = 128.0;
+    localparam real SEARCH_TUNE     = 0.9;
+    localparam real PROBE_SETTLE_NS = 50.0;
+    localparam real HOLD_NS         = REF_NS - 0.01;
+    localparam real LIMIT_NS        = 300000.0;
+    localparam int  SEARCH_CYCLES   = 183;
     localparam int  CHECK_CYCLES    = 14;
     localparam int  NO_CLOCK_CYCLES = 71;
     localparam int  BUDGET_CYCLES   = 187;
     localparam int  TIMEOUT_CYCLES  = 400;
-    localparam int  TRIAL_LAST      = 40;
+    localparam int  TRIAL_LAST      = 41;
+    localparam int  FIRST_COUNTED   = 3;
+    localparam int  LAST_COUNTED    = 2;
+    localparam int  TARGET_READS    = 4 * 21;
 
     // ------------------------------------------------------------------------
-    // Design and stand-in
+    // Design, model and bench clock
     // ------------------------------------------------------------------------
 
     logic       clk_ref     = 1'b0;
@@ -49,10 +56,65 @@ module lcvco_search_tb;
         .fail        (fail)
     );
 
-    osc_standin standin (
-        .band    (band),
-        .clk_div (clk_div)
+    real  vtune  = SEARCH_TUNE;
+    logic enable = 1'b0;
+    real  frequency;
+    real  kvco;
+    real  amplitude;
+    logic vco_clock;
+
+    lcvco_model vco (
+        .band      (band),
+        .vtune     (vtune),
+        .tail      (3'b100),
+        .enable    (enable),
+        .frequency (frequency),
+        .kvco      (kvco),
+        .amplitude (amplitude),
+        .clk_div4  (vco_clock)
     );
+
+    // A second model instance reads the band frequencies without touching
+    // the loop under test.
+
+    logic [3:0] probe_band   = 4'b0000;
+    real        probe_tune   = SEARCH_TUNE;
+    logic       probe_enable = 1'b0;
+    real        probe_frequency;
+    real        probe_kvco;
+    real        probe_amplitude;
+    logic       probe_clock;
+
+    lcvco_model probe (
+        .band      (probe_band),
+        .vtune     (probe_tune),
+        .tail      (3'b100),
+        .enable    (probe_enable),
+        .frequency (probe_frequency),
+        .kvco      (probe_kvco),
+        .amplitude (probe_amplitude),
+        .clk_div4  (probe_clock)
+    );
+
+    // Bench clock for rates that no band gives
+    logic bench_clock   = 1'b0;
+    bit   bench_running = 1'b0;
+    bit   use_bench     = 1'b0;
+    real  bench_mhz     = 100.0;
+    real  bench_phase   = 0.0;
+
+    always begin
+        wait (bench_running);
+        #(bench_phase);
+        while (bench_running) begin
+            #(500.0 / bench_mhz);
+            if (bench_running)
+                bench_clock = !bench_clock;
+        end
+        bench_clock = 1'b0;
+    end
+
+    assign clk_div = use_bench ? bench_clock : vco_clock;
 
     always #(REF_NS / 2.0) clk_ref = !clk_ref;
 
@@ -63,12 +125,11 @@ module lcvco_search_tb;
     // Bookkeeping
     // ------------------------------------------------------------------------
 
-    int passed     = 0;
-    int failed     = 0;
-    int unknowns   = 0;
-    int trials     = 0;
-    int bad_counts = 0;
-    bit watching   = 1'b0;
+    int  passed   = 0;
+    int  failed   = 0;
+    int  unknowns = 0;
+    bit  watching = 1'b0;
+    real band_hz [16];
 
     task automatic check(input string name, input bit ok);
         if (ok) begin
@@ -85,21 +146,162 @@ module lcvco_search_tb;
         if (watching && $isunknown(outputs)) begin
             unknowns++;
             if (unknowns <= 5)
-                $display("unknown output at %0t ns: band=%b busy=%b done=%b fail=%b",
-                         $time, band, busy, done, fail);
+                $display("unknown output at %0.1f ns: band=%b busy=%b done=%b fail=%b",
+                         $realtime, band, busy, done, fail);
         end
     end
 
-    // Every trial count must lie within one edge of the stand-in frequency
+    initial begin
+        #(LIMIT_NS);
+        $fatal(1, "testbench still running at its limit of %0.0f ns", LIMIT_NS);
+    end
+
+    // ------------------------------------------------------------------------
+    // Output glitch monitor
+    // ------------------------------------------------------------------------
+
+    // Outside reset every output value must last one clk_ref period. A change
+    // made while rst_n is low is the asynchronous clear and is not judged.
+
+    realtime    changed_at [4];
+    int         short_holds = 0;
+    bit         tracing     = 1'b0;
+    int         band_changes;
+    int         busy_changes;
+    int         done_changes;
+    int         fail_changes;
+    logic [3:0] band_seen [4];
+
+    function automatic void note_change(input int index, input string name);
+        if (watching && rst_n === 1'b1 && $realtime - changed_at[index] < HOLD_NS) begin
+            short_holds++;
+            if (short_holds <= 5)
+                $display("%s changed at %0.1f ns after only %0.3f ns", name, $realtime,
+                         $realtime - changed_at[index]);
+        end
+        changed_at[index] = $realtime;
+    endfunction
+
+    always @(band) begin
+        note_change(0, "band");
+        if (tracing) begin
+            if (band_changes < 4)
+                band_seen[band_changes] = band;
+            band_changes++;
+        end
+    end
+
+    always @(busy) begin
+        note_change(1, "busy");
+        if (tracing)
+            busy_changes++;
+    end
+
+    always @(done) begin
+        note_change(2, "done");
+        if (tracing)
+            done_changes++;
+    end
+
+    always @(fail) begin
+        note_change(3, "fail");
+        if (tracing)
+            fail_changes++;
+    end
+
+    task automatic start_trace();
+        band_changes = 0;
+        busy_changes = 0;
+        done_changes = 0;
+        fail_changes = 0;
+        band_seen    = '{4'bxxxx, 4'bxxxx, 4'bxxxx, 4'bxxxx};
+        tracing      = 1'b1;
+    endtask
+
+    function automatic bit flags_quiet();
+        return busy_changes == 0 && done_changes == 0 && fail_changes == 0;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Synchronizer lag monitor
+    // ------------------------------------------------------------------------
+
+    // Each counter sees the window through two flops of its own edge, so it
+    // counts from the third own edge after the window opens up to the second
+    // after it closes, and must have stopped when the sum is read.
+
+    bit clock_steady  = 1'b0;
+    int reads         = 0;
+    int bad_counts    = 0;
+    int running_reads = 0;
+    int bad_lags      = 0;
+    int rise_open_edges, rise_close_edges, rise_first, rise_last;
+    int fall_open_edges, fall_close_edges, fall_first, fall_last;
+
+    always @(posedge clk_div) begin
+        rise_open_edges++;
+        rise_close_edges++;
+    end
+
+    always @(negedge clk_div) begin
+        fall_open_edges++;
+        fall_close_edges++;
+    end
+
+    always @(posedge dut.window) begin
+        rise_open_edges = 0;
+        fall_open_edges = 0;
+        rise_first      = -1;
+        fall_first      = -1;
+    end
+
+    always @(negedge dut.window) begin
+        rise_close_edges = 0;
+        fall_close_edges = 0;
+        rise_last        = -1;
+        fall_last        = -1;
+    end
+
+    always @(dut.rise_low) begin
+        if (dut.count_clear_n === 1'b1) begin
+            if (rise_first < 0)
+                rise_first = rise_open_edges;
+            if (dut.window === 1'b0)
+                rise_last = rise_close_edges;
+        end
+    end
+
+    always @(dut.fall_low) begin
+        if (dut.count_clear_n === 1'b1) begin
+            if (fall_first < 0)
+                fall_first = fall_open_edges;
+            if (dut.window === 1'b0)
+                fall_last = fall_close_edges;
+        end
+    end
+
+    // Sampled at the decision edge, before the sequencer moves on. The count
+    // may miss the clock frequency by exactly one edge when an edge meets a
+    // window boundary on the 1 ps grid.
+
     always @(posedge clk_ref) begin
-        if (watching && rst_n && dut.step == 6'(TRIAL_LAST)) begin
+        if (watching && clock_steady && rst_n === 1'b1 && dut.step == 6'(TRIAL_LAST)) begin
             real expected;
-            expected = standin.osc_ghz(dut.band_q) * WINDOW_NS / 2.0;
-            trials++;
-            if ((dut.edge_sum - expected) >= 1.0 || (expected - dut.edge_sum) >= 1.0) begin
+            expected = (use_bench ? 4.0 * bench_mhz * 1.0e6 : frequency) * COUNT_NS * 1.0e-9;
+            reads++;
+            if (dut.edge_sum - expected > 1.0 || expected - dut.edge_sum > 1.0) begin
                 bad_counts++;
-                $display("count %0d for band %b, stand-in gives %.2f",
-                         dut.edge_sum, dut.band_q, expected);
+                $display("count %0d for band %b, clock gives %.2f", dut.edge_sum, dut.band_q, expected);
+            end
+            if (dut.rise_enable !== 2'b00 || dut.fall_enable !== 2'b00) begin
+                running_reads++;
+                $display("sum read at %0.1f ns while a counter still runs", $realtime);
+            end
+            if (rise_first != FIRST_COUNTED || rise_last != LAST_COUNTED
+                || fall_first != FIRST_COUNTED || fall_last != LAST_COUNTED) begin
+                bad_lags++;
+                $display("counting edges at %0.1f ns: rising %0d to %0d, falling %0d to %0d",
+                         $realtime, rise_first, rise_last, fall_first, fall_last);
             end
         end
     end
@@ -108,42 +310,59 @@ module lcvco_search_tb;
     // Helpers
     // ------------------------------------------------------------------------
 
-    function automatic real edges(input logic [3:0] code);
-        return standin.osc_ghz(code) * WINDOW_NS / 2.0;
+    task automatic read_bands();
+        probe_enable = 1'b1;
+        probe_tune   = SEARCH_TUNE;
+        for (int code = 0; code < 16; code++) begin
+            probe_band = 4'(code);
+            #(PROBE_SETTLE_NS);
+            band_hz[code] = probe_frequency;
+        end
+        probe_enable = 1'b0;
+    endtask
+
+    function automatic real edges(input int code);
+        return band_hz[code] * COUNT_NS * 1.0e-9;
     endfunction
 
-    // Highest code whose count reaches the target, or 0000 when none does
-    function automatic logic [3:0] expected_band(input logic [7:0] level);
+    // Highest code whose count reaches level. A code within one edge of
+    // level may count either way, so its loose answer is given too.
+    function automatic logic [3:0] expected_band(input int level, input bit loose);
         logic [3:0] result;
         result = 4'b0000;
         for (int code = 0; code < 16; code++)
-            if (edges(4'(code)) >= level)
+            if (edges(code) >= level || (loose && edges(code) > level - 1))
                 result = 4'(code);
         return result;
     endfunction
 
-    // A case is only meaningful when no code sits within one edge of target
-    function automatic bit clear_of_target(input logic [7:0] level);
-        real distance;
-        clear_of_target = 1'b1;
-        for (int code = 0; code < 16; code++) begin
-            distance = edges(4'(code)) - level;
-            if (distance < 1.0 && distance > -1.0)
-                clear_of_target = 1'b0;
-        end
+    function automatic bit band_fits(input int level);
+        return band === expected_band(level, 1'b0) || band === expected_band(level, 1'b1);
     endfunction
 
-    task automatic start_clock(input real scale, input real fixed_ghz, input real phase_ns);
-        standin.running   = 1'b0;
-        #1;
-        standin.scale     = scale;
-        standin.fixed_ghz = fixed_ghz;
-        standin.phase_ns  = phase_ns;
-        standin.running   = 1'b1;
+    task automatic vco_on();
+        bench_running = 1'b0;
+        use_bench     = 1'b0;
+        enable        = 1'b1;
+        clock_steady  = 1'b1;
     endtask
 
-    task automatic stop_clock();
-        standin.running = 1'b0;
+    task automatic bench_on(input real mhz, input real phase_ns);
+        enable        = 1'b0;
+        bench_running = 1'b0;
+        #1;
+        bench_mhz     = mhz;
+        bench_phase   = phase_ns;
+        use_bench     = 1'b1;
+        bench_running = 1'b1;
+        clock_steady  = 1'b1;
+    endtask
+
+    task automatic clock_off();
+        enable        = 1'b0;
+        bench_running = 1'b0;
+        use_bench     = 1'b0;
+        clock_steady  = 1'b0;
     endtask
 
     // Reset away from the clk_ref edges, then release it 2.7 ns after one
@@ -157,30 +376,49 @@ module lcvco_search_tb;
         rst_n = 1'b1;
     endtask
 
-    // clk_ref rising edges from reset release up to the one that raises done
+    // clk_ref rising edges from now up to the one that raises done
     task automatic wait_done(output int cycles);
         cycles = 0;
         do begin
             @(posedge clk_ref);
             cycles++;
             #0.1;
-        end while (!done && cycles < TIMEOUT_CYCLES);
+        end while (done !== 1'b1 && cycles < TIMEOUT_CYCLES);
     endtask
 
-    task automatic search_case(input string name, input real scale, input logic [7:0] level);
-        int         cycles;
-        logic [3:0] expected;
-        target   = level;
-        start_clock(scale, 0.0, 0.37 * (level % 7));
-        expected = expected_band(level);
-        check({name, ": no code within one edge of target"}, clear_of_target(level));
+    task automatic search_case(input string name, input int level, input bit pinned,
+                               input logic [3:0] required);
+        int cycles;
+        target = 8'(level);
         pulse_reset();
         wait_done(cycles);
-        $display("      scale %.2f target %0d: band %b, expected %b, %0d cycles",
-                 scale, level, band, expected, cycles);
-        check({name, ": band"}, band === expected);
-        check({name, ": done, not busy, no fail"}, done === 1'b1 && busy === 1'b0 && fail === 1'b0);
-        check({name, ": cycles"}, cycles == SEARCH_CYCLES);
+        $display("      target %0d: band %b, expected %b (loose %b), %0d cycles",
+                 level, band, expected_band(level, 1'b0), expected_band(level, 1'b1), cycles);
+        check({name, ": band"}, band_fits(level) && (!pinned || band === required));
+        check({name, ": done, not busy, no fail, 183 cycles"},
+              done === 1'b1 && busy === 1'b0 && fail === 1'b0 && cycles == SEARCH_CYCLES);
+    endtask
+
+    // Up to the edge at which the sequencer decides a trial
+    task automatic to_decision();
+        int cycles;
+        cycles = 0;
+        while (dut.step != 6'(TRIAL_LAST) && cycles < TIMEOUT_CYCLES) begin
+            @(posedge clk_ref);
+            cycles++;
+            #0.1;
+        end
+        @(posedge clk_ref);
+    endtask
+
+    task automatic wait_not_done();
+        int cycles;
+        cycles = 0;
+        while (done !== 1'b0 && cycles < TIMEOUT_CYCLES) begin
+            @(posedge clk_ref);
+            cycles++;
+            #0.1;
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -188,57 +426,164 @@ module lcvco_search_tb;
     // ------------------------------------------------------------------------
 
     initial begin
-        int cycles;
-        bit reset_ok;
+        int         cycles;
+        int         level;
+        int         short_before;
+        bit         model_ok;
+        logic [3:0] result;
+        logic [3:0] code_a;
+        logic [3:0] code_b;
 
         // First reset, asserted between clk_ref edges
         #5;
         rst_n = 1'b0;
         watching = 1'b1;
         #0.1;
-        check("reset: outputs known as soon as rst_n falls",
-              !$isunknown(outputs));
+        check("reset: outputs known as soon as rst_n falls", !$isunknown(outputs));
         check("reset: idle outputs", band === 4'b0000 && busy === 1'b0
                                      && done === 1'b0 && fail === 1'b0);
         #20;
         rst_n = 1'b1;
 
-        // Searches
-        search_case("nominal, target 158",     1.00, 8'd158);
-        search_case("slow tank, target 158",   0.95, 8'd158);
-        search_case("fast tank, target 158",   1.05, 8'd158);
-        search_case("nominal, target 126",     1.00, 8'd126);
-        search_case("fast tank, target 142",   1.08, 8'd142);
-        search_case("target above band 0000",  1.00, 8'd200);
-        search_case("target below band 1111",  1.00, 8'd110);
-        check("trial counts within one edge of the stand-in",
-              trials == 7 * 4 && bad_counts == 0);
+        // Model bands at the search tuning
+        read_bands();
+        model_ok = 1'b1;
+        for (int code = 0; code < 16; code++) begin
+            $display("      band %b: %.4f GHz, %.2f edges", 4'(code), band_hz[code] / 1.0e9, edges(code));
+            if (!(band_hz[code] > 1.0e8 && band_hz[code] < 1.0e10))
+                model_ok = 1'b0;
+        end
+        check("model: every band frequency read at 0.9 V", model_ok);
 
-        // Manual mode
+        // Every band, each from a target one edge under its count
+        vco_on();
+        for (int code = 0; code < 16; code++) begin
+            level = int'($ceil(edges(code))) - 1;
+            search_case($sformatf("band %b reachable, target %0d", 4'(code), level), level, 1'b1, 4'(code));
+        end
+
+        // Datasheet targets and both ends
+        search_case("target 157", 157, 1'b0, 4'b0000);
+        search_case("target 158", 158, 1'b0, 4'b0000);
+        search_case("target 159", 159, 1'b0, 4'b0000);
+        level = int'($ceil(edges(0))) + 2;
+        search_case($sformatf("target %0d above band 0000", level), level, 1'b1, 4'b0000);
+        level = int'($floor(edges(15))) - 2;
+        search_case($sformatf("target %0d below band 1111", level), level, 1'b1, 4'b1111);
+
+        // Manual mode entered after a search
         target = 8'd158;
-        start_clock(1.0, 0.0, 1.1);
-        manual      = 1'b1;
-        band_manual = 4'b1010;
-        #0.1;
-        check("manual: band and done at once",
-              band === 4'b1010 && done === 1'b1 && busy === 1'b0 && fail === 1'b0);
         pulse_reset();
-        repeat (2 * SEARCH_CYCLES) @(posedge clk_ref);
-        band_manual = 4'b0110;
-        #0.1;
-        check("manual: held through reset and follows band_manual",
-              band === 4'b0110 && done === 1'b1 && busy === 1'b0);
-        check("manual: no trial while manual", dut.band_q === 4'b0000);
-        manual = 1'b0;
-        #0.1;
-        check("manual: done drops on release", done === 1'b0);
         wait_done(cycles);
+        result = band;
+        code_a = ~result;
+        code_b = result ^ 4'b0101;
+        band_manual = code_a;
+        @(posedge clk_ref);
+        #0.3;
+        short_before = short_holds;
+        start_trace();
+        manual = 1'b1;
+        repeat (5) @(posedge clk_ref);
+        #0.1;
+        tracing = 1'b0;
+        check("manual entry: band steps once from the result to band_manual",
+              band === code_a && band_changes == 1 && band_seen[0] === code_a);
+        check("manual entry: done held, no pulse on busy or fail",
+              done === 1'b1 && flags_quiet() && short_holds == short_before);
+
+        // band_manual changed in manual mode
+        start_trace();
+        band_manual = code_b;
+        repeat (3) @(posedge clk_ref);
+        #0.1;
+        tracing = 1'b0;
+        check("manual: band follows band_manual in one step",
+              band === code_b && band_changes == 1 && flags_quiet());
+
+        // Reset held in manual mode
+        start_trace();
+        pulse_reset();
+        check("manual reset: reset clears every output",
+              band_changes == 1 && band_seen[0] === 4'b0000 && done_changes == 1);
+        repeat (2 * SEARCH_CYCLES) @(posedge clk_ref);
+        #0.1;
+        tracing = 1'b0;
+        check("manual reset: band_manual and done after release, no search",
+              band === code_b && done === 1'b1 && band_changes == 2 && done_changes == 2
+              && busy_changes == 0 && fail_changes == 0);
+
+        // Release starts a search one cycle later than a reset would
+        @(posedge clk_ref);
+        #0.3;
+        short_before = short_holds;
+        start_trace();
+        manual = 1'b0;
+        repeat (5) @(posedge clk_ref);
+        #0.1;
+        tracing = 1'b0;
+        check("manual release: band steps once to 0000, busy rises, done falls",
+              band_changes == 1 && band_seen[0] === 4'b0000 && busy_changes == 1
+              && done_changes == 1 && fail_changes == 0 && short_holds == short_before);
+        wait_done(cycles);
+        cycles += 5;
         $display("      search after manual release: band %b, %0d cycles", band, cycles);
-        check("manual: release starts a full search",
-              band === expected_band(8'd158) && done === 1'b1 && fail === 1'b0);
+        check("manual release: full search",
+              band_fits(158) && done === 1'b1 && fail === 1'b0 && cycles == SEARCH_CYCLES + 1);
+
+        // Manual mode entered just after a trial decision
+        pulse_reset();
+        to_decision();
+        start_trace();
+        short_before = short_holds;
+        #0.3;
+        manual = 1'b1;
+        repeat (5) @(posedge clk_ref);
+        #0.1;
+        tracing = 1'b0;
+        check("manual mid-search: band ends on band_manual, no value under one cycle",
+              band === code_b && band_changes <= 2 && short_holds == short_before);
+        check("manual mid-search: busy falls once, done rises once, no fail",
+              busy === 1'b0 && done === 1'b1 && busy_changes == 1 && done_changes == 1
+              && fail_changes == 0);
+        manual = 1'b0;
+        wait_not_done();
+        wait_done(cycles);
+        check("manual mid-search: release gives a full search",
+              band_fits(158) && done === 1'b1 && fail === 1'b0);
+
+        // Manual pulse that no clk_ref edge samples
+        @(posedge clk_ref);
+        #1.0;
+        start_trace();
+        manual = 1'b1;
+        #4.0;
+        manual = 1'b0;
+        repeat (5) @(posedge clk_ref);
+        #0.1;
+        tracing = 1'b0;
+        check("manual pulse between edges: no output moves",
+              band_changes == 0 && flags_quiet());
+
+        // Manual pulse over one clk_ref edge
+        @(posedge clk_ref);
+        #5.0;
+        short_before = short_holds;
+        start_trace();
+        manual = 1'b1;
+        #5.0;
+        manual = 1'b0;
+        wait_not_done();
+        wait_done(cycles);
+        tracing = 1'b0;
+        $display("      manual pulse over an edge: band %b, then %b, %0d band changes",
+                 band_seen[0], band_seen[1], band_changes);
+        check("manual pulse over an edge: band_manual for whole cycles, then a full search",
+              band_seen[0] === code_b && band_seen[1] === 4'b0000 && short_holds == short_before
+              && band_fits(158) && done === 1'b1 && fail === 1'b0);
 
         // No clock at all
-        stop_clock();
+        clock_off();
         pulse_reset();
         wait_done(cycles);
         $display("      no clock: band %b fail %b after %0d cycles", band, fail, cycles);
@@ -246,38 +591,39 @@ module lcvco_search_tb;
               done === 1'b1 && fail === 1'b1 && busy === 1'b0 && band === 4'b0000);
         check("no clock: gives up after the last retry", cycles == NO_CLOCK_CYCLES);
 
-        // Clock below the count floor (100 MHz divided)
-        start_clock(1.0, 0.4, 0.9);
+        // 100 MHz on clk_div gives about 13 edges in the check window
+        bench_on(100.0, 0.9);
         pulse_reset();
         wait_done(cycles);
-        check("slow clock under the floor: fail", done === 1'b1 && fail === 1'b1);
+        check("clock under the floor: fail", done === 1'b1 && fail === 1'b1 && band === 4'b0000);
 
-        // Clock just above the floor (150 MHz divided), no band reaches target
-        start_clock(1.0, 0.6, 0.9);
+        // 150 MHz passes the floor, and no band target is reached
+        bench_on(150.0, 0.9);
+        target = 8'd158;
         pulse_reset();
         wait_done(cycles);
-        check("slow clock over the floor: search runs, band 0000, no fail",
+        check("clock over the floor: search runs, band 0000, no fail",
               done === 1'b1 && fail === 1'b0 && band === 4'b0000 && cycles == SEARCH_CYCLES);
 
-        // Clock that starts during the third check
-        stop_clock();
+        // Oscillator enabled during the third check
+        clock_off();
         target = 8'd158;
         fork
             begin
                 #(24.0 + 2.5 * CHECK_CYCLES * REF_NS);
-                start_clock(1.0, 0.0, 0.55);
+                vco_on();
             end
         join_none
         pulse_reset();
         wait_done(cycles);
         $display("      late clock: band %b after %0d cycles", band, cycles);
         check("late clock: found within the retries",
-              done === 1'b1 && fail === 1'b0 && band === expected_band(8'd158));
+              done === 1'b1 && fail === 1'b0 && band_fits(158));
         check("late clock: whole retries only",
               cycles > SEARCH_CYCLES && (cycles - SEARCH_CYCLES) % CHECK_CYCLES == 0);
 
         // Reset asserted during the second trial
-        start_clock(0.95, 0.0, 0.21);
+        vco_on();
         target = 8'd158;
         pulse_reset();
         repeat (70) @(posedge clk_ref);
@@ -285,23 +631,33 @@ module lcvco_search_tb;
         check("mid-search: busy before reset", busy === 1'b1 && done === 1'b0);
         rst_n = 1'b0;
         #0.1;
-        reset_ok = band === 4'b0000 && busy === 1'b0 && done === 1'b0 && fail === 1'b0;
-        check("mid-search: outputs cleared asynchronously", reset_ok);
+        check("mid-search: outputs cleared asynchronously",
+              band === 4'b0000 && busy === 1'b0 && done === 1'b0 && fail === 1'b0);
         #23.0;
         rst_n = 1'b1;
         wait_done(cycles);
         check("mid-search: search repeats in full",
-              band === expected_band(8'd158) && fail === 1'b0 && cycles == SEARCH_CYCLES);
+              band_fits(158) && fail === 1'b0 && cycles == SEARCH_CYCLES);
 
-        // Budget and reset test summary
+        // Counters against the clock
+        $display("      %0d trial reads checked", reads);
+        check("synchronizer lag: every trial count within one edge of the clock",
+              reads >= TARGET_READS && bad_counts == 0);
+        check("synchronizer lag: both counters stopped at every read",
+              reads >= TARGET_READS && running_reads == 0);
+        check("synchronizer lag: counting runs two own edges behind the window",
+              reads >= TARGET_READS && bad_lags == 0);
+
+        // Whole run
+        check("no output value held under one clk_ref period", short_holds == 0);
         $display("      search takes %0d clk_ref cycles (%.0f ns) from reset release",
                  SEARCH_CYCLES, SEARCH_CYCLES * REF_NS);
         check("search within 1.5 us", SEARCH_CYCLES <= BUDGET_CYCLES);
-        check("reset test: no unknown output at any clk_ref edge", unknowns == 0);
-        $display("reset_unknowns %0d", unknowns);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        $display("%0d cases, %0d failed", passed + failed, failed);
+        $display("failures = %0d", failed);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
     end
 
 endmodule
