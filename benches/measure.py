@@ -46,6 +46,20 @@ def read_columns(path, columns):
     return [table[:, index] for index in range(columns)]
 
 
+def logged(text, name):
+    """The one value printed as NAME = VALUE in an ngspice log."""
+    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} lines of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is not a number")
+    if not numpy.isfinite(value):
+        raise MeasureError(f"{name} = {found[0]} is not finite")
+    return value
+
+
 # ----------------------------------------------------------------------------
 # Crossings, frequency and swing
 # ----------------------------------------------------------------------------

@@ -25,7 +25,6 @@ the change of the node's mean level. The large-signal Kvco from 0.85 and 0.95 V
 tuning is printed beside it, so that each node's share of Kvco can be read.
 """
 import os
-import re
 
 import numpy
 
@@ -94,18 +93,6 @@ def transient_deck(corner, title, biases, vtune, injected=None, current=0.0):
     return spicerun.deck(corner, title, "\n".join(body), control)
 
 
-def logged(text, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
-    if len(found) != 1:
-        raise measure.MeasureError(f"the log holds {len(found)} lines of {name}, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"{name} = {found[0]} is not a number")
-    if not numpy.isfinite(value):
-        raise measure.MeasureError(f"{name} = {found[0]} is not finite")
-    return value
-
 
 # ----------------------------------------------------------------------------
 # Estimate
@@ -141,7 +128,7 @@ def main():
     # Leeson term
     folder = corner.folder / "noise"
     log = (folder / "pn.log").read_text(errors="replace")
-    current = logged(log, "itail_a")
+    current = measure.logged(log, "itail_a")
     freq, impedance = measure.read_columns(folder / "tank.txt", 2)
     centre, resistance, quality = measure.resonance(freq, impedance)
     freq, density = measure.read_columns(folder / "noise.txt", 2)
@@ -174,7 +161,7 @@ def main():
     for node in biases:
         low, high = f"{node}_low", f"{node}_high"
         gain = measure.bias_gain(freqs[low], freqs[high], levels[low][node], levels[high][node])
-        noise = logged(log, f"{node}_density")
+        noise = measure.logged(log, f"{node}_density")
         term = measure.fm_noise(gain, noise, OFFSET)
         terms.append(term)
         spicerun.figure(f"{node}_step_mv", (levels[high][node] - levels[low][node]) * 1e3)

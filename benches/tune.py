@@ -49,20 +49,20 @@ def step_control():
     ])
 
 
-def grid_job(corner, band, name, leaves=()):
-    """The deck of one band over the VTUNE grid, and the outputs that it writes."""
+def grid_job(corner, band, name, leaves=(), points=VTUNE):
+    """The deck of one band over the tuning points, and the outputs that it writes."""
     folder = corner.folder / f"band{band:02d}"
     folder.mkdir(exist_ok=True)
     body = spicerun.pins(band) + "\n.param tune_level=0.9\nv_tune_source vtune_in 0 {tune_level}"
     path = folder / f"{name}.sp"
-    path.write_text(spicerun.deck(corner, f"{name} band {band}", body, point_control(VTUNE), leaves=leaves))
-    return path, [f"point{index:02d}.txt" for index in range(len(VTUNE))]
+    path.write_text(spicerun.deck(corner, f"{name} band {band}", body, point_control(points), leaves=leaves))
+    return path, [f"point{index:02d}.txt" for index in range(len(points))]
 
 
-def grid_points(corner, band):
-    """(vtune, time, tank_p, tank_n) of each grid point of one band."""
+def grid_points(corner, band, points=VTUNE):
+    """(vtune, time, tank_p, tank_n) of each tuning point of one band."""
     folder = corner.folder / f"band{band:02d}"
-    for index, vtune in enumerate(VTUNE):
+    for index, vtune in enumerate(points):
         yield (vtune, *measure.read_columns(folder / f"point{index:02d}.txt", 3))
 
 

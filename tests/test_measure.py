@@ -555,21 +555,21 @@ def test_power_sum_of_levels():
 # Phase noise bench
 # ----------------------------------------------------------------------------
 
-def test_pn_reads_one_logged_figure():
+def test_reads_one_logged_figure():
     log = "Note: noise\nitail_a = 4.0285e-03\nbias1_density = 2.3e-08\n"
-    assert pn.logged(log, "itail_a") == pytest.approx(4.0285e-3)
-    assert pn.logged(log, "bias1_density") == pytest.approx(2.3e-8)
+    assert measure.logged(log, "itail_a") == pytest.approx(4.0285e-3)
+    assert measure.logged(log, "bias1_density") == pytest.approx(2.3e-8)
 
 
-def test_pn_fails_on_missing_or_garbled_figures():
+def test_logged_fails_on_missing_or_garbled_figures():
     with pytest.raises(MeasureError):
-        pn.logged("itail_a = 4e-3\n", "bias1_density")
+        measure.logged("itail_a = 4e-3\n", "bias1_density")
     with pytest.raises(MeasureError):
-        pn.logged("itail_a = 4e-3\nitail_a = 5e-3\n", "itail_a")
+        measure.logged("itail_a = 4e-3\nitail_a = 5e-3\n", "itail_a")
     with pytest.raises(MeasureError):
-        pn.logged("itail_a = four\n", "itail_a")
+        measure.logged("itail_a = four\n", "itail_a")
     with pytest.raises(MeasureError):
-        pn.logged("itail_a = nan\n", "itail_a")
+        measure.logged("itail_a = nan\n", "itail_a")
 
 
 def test_pn_decks_reach_every_bias_node():
