@@ -14,10 +14,10 @@ RTL      := rtl/lcvco_search.sv rtl/lcvco_search_cosim.sv
 DRAWN    := lcvco_core lcvco_band lcvco_var
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup tools schematics netlists layout extracted rtl typical test unit logic signoff var-cv ramp crossings plots clean
+.PHONY: all setup tools schematics netlists layout extracted rtl flow typical test unit logic sweep signoff var-cv ramp crossings plots clean
 .DELETE_ON_ERROR:
 
-all: netlists layout extracted rtl
+all: netlists layout extracted rtl flow
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -27,7 +27,7 @@ setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in ngspice xschem magic iverilog vvp yosys signoff; do \
+	@for tool in ngspice xschem magic iverilog vvp yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "missing PDK: $(XSCHEMRC)"; exit 1; }
 
@@ -76,6 +76,15 @@ $(BUILD)/rtl/lcvco_search.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s lcvco_search_cosim $(RTL)
 
+# Stock ORFS flow of the band search, timed at its three corners by the
+# script; the flow bench reads the reports.
+FLOW_SOURCES := rtl/lcvco_search.sv flow/lcvco_search.sdc flow/config.mk flow/run.sh benches/flow.py
+
+flow: $(BUILD)/flow/timing/ff_n40C_1v95.rpt
+
+$(BUILD)/flow/timing/ff_n40C_1v95.rpt: $(FLOW_SOURCES)
+	sh flow/run.sh
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -103,23 +112,37 @@ crossings: setup all
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 1 \
 	    --out $(BUILD)/crossings/$$corner || status=1; done; exit $$status
 
-# Tuning plots of the datasheet, from the last signoff run's tune bench.
+# Dense sweep of the search targets over 0.95 to 1.35 GHz on the model, with
+# the model fitted at each corner. Failed targets are results, not errors.
+sweep: setup all
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/lcvco.toml model_fit --corner $$corner --out $(BUILD)/sweep/fit_$$corner || exit 1; \
+	  cp $(BUILD)/sweep/fit_$$corner/spec/model_fit/$$corner/model/lcvco_model.params $(BUILD)/sweep/$$corner.params; done
+	$(PYTHON) benches/sweep.py $(BUILD)/sweep $(CORNERS:%=$(BUILD)/sweep/%.params)
+
+# Plots of the datasheet, from the last signoff run's tune, cal and model benches.
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	@for corner in $(CORNERS); do \
-	  $(PYTHON) doc/plot_tuning.py $(BUILD)/signoff/lcvco/spec/tune/$$corner/command.log $$corner || exit 1; done
+	  $(PYTHON) doc/plot_tuning.py $(BUILD)/signoff/lcvco/spec/tune/$$corner/command.log $$corner || exit 1; \
+	  $(PYTHON) doc/plot_kvco.py $(BUILD)/signoff/lcvco/spec $$corner || exit 1; \
+	  $(PYTHON) doc/plot_search.py $(BUILD)/signoff/lcvco/spec $$corner || exit 1; done
+	$(PYTHON) doc/plot_swing.py $(BUILD)/signoff/lcvco/spec $(CORNERS)
+	$(PYTHON) doc/plot_blocks.py spice/lcvco.spice
+	$(PYTHON) doc/plot_model.py $(BUILD)/signoff/lcvco/spec $(CORNERS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: setup all unit logic signoff
+# The logic bench runs inside signoff, around the model fitted at typical.
+test: setup all unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-logic: $(RTL)
-	sh tests/logic/run.sh $(BUILD)/logic
+logic: setup all
+	signoff sim signoff/lcvco.toml logic --out $(BUILD)/logic
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -48,10 +48,22 @@ model outside the core.
 
    [lcvco_ind]  5 nH between tank_p and tank_n, centre tap on vss
 
-3. Pins
-=======
+The same connections are drawn below by ``doc/plot_blocks.py``, which checks
+them against the top-level netlist each time it draws.
+
+.. image:: blocks.png
+
+3. Pins and conditions
+======================
+
+3.1 Pins
+--------
 
 The pins of the analog top level ``lcvco`` are listed in the following table.
+Control pins are CMOS levels of vdd, read at vdd / 2. An xschem symbol of the
+top level for integrators is ``xschem/lcvco.sym``. It names the pins in the
+order of ``.subckt lcvco`` in ``spice/lcvco.spice``, which must be included
+with the leaf netlists, because xschem finds no sheet behind the symbol.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +83,8 @@ The pins of the analog top level ``lcvco`` are listed in the following table.
      - tuning, 0.3 to 1.5 V
    * - ibias
      - input
-     - 100 uA sunk by the bias generator; the pin sits at 0.27 to 0.66 V
+     - 100 uA drawn from the pin by a current source to vss; the pin sits at
+       0.27 to 0.66 V over the corners
    * - rst_n
      - input
      - low during power-up; bypasses the tail filter
@@ -83,10 +96,10 @@ The pins of the analog top level ``lcvco`` are listed in the following table.
      - band code, from the search
    * - out_p, out_n
      - output
-     - CML clock
+     - CML clock, for a load of 50 fF
    * - clk_div4
      - output
-     - CMOS clock at f/4
+     - CMOS clock at f/4, rail to rail, for a load of 20 fF
 
 The search ``lcvco_search`` has the ports in the following table.
 
@@ -107,10 +120,12 @@ The search ``lcvco_search`` has the ports in the following table.
      - clk_div4 of the VCO
    * - target[7:0]
      - input
-     - edge count threshold, 157 (see section 5)
+     - edge count threshold, static during the search; 157 for 1.25 GHz
+       (section 4.3)
    * - manual, band_manual[3:0]
      - input
-     - manual mode passes band_manual through and asserts done at once
+     - manual mode loads band_manual into band and raises done two to three
+       clk_ref cycles after manual rises; band_manual is static
    * - band[3:0]
      - output
      - band code
@@ -118,6 +133,44 @@ The search ``lcvco_search`` has the ports in the following table.
      - output
      - search status; fail with band 0000 when no oscillation is seen
 
+Every output of the search is a register on clk_ref, so a change of manual
+moves each output once, at a clk_ref edge.
+
+3.2 Operating conditions
+------------------------
+
+The IP is specified and verified under the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - vdd
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 105 C
+   * - vtune
+     - 0.3 to 1.5 V, through the loop filter (benches: 1 kOhm)
+   * - ibias
+     - 100 uA
+   * - clk_ref
+     - 125 MHz, 100 ps edges
+   * - tail code
+     - 3'b100 (every row of section 5 is at this code)
+
+3.3 Absolute maximum ratings
+----------------------------
+
+Every device of the IP is a 1.8 V device of the kit, so vdd and every control
+pin must stay within the kit's rating for those devices. The tank is the
+exception in normal operation. The largest varactor gate-to-well voltage over
+every band and tuning point is 2.05 V at tt, 2.13 V at slow_cold and 1.96 V
+at fast_hot (tune bench, section 5), and 2.20 V at the ss_rc_low crossing
+(section 7), above the 1.8 V rating of pfet_01v8. Until the amplitude loop
+bounds the swing, the IP must not be run at a larger swing than these runs
+show. A tail code above 3'b100 raises the swing and was not run, and the
+lifetime of the varactor at these voltages is not verified.
 4. Operation
 ============
 
@@ -237,14 +290,15 @@ After rst_n is released, the search counts clk_div4 edges for 8 reference
 cycles and starts once the count passes 16. It retries up to four times and
 else ends with band 0000, done and fail. Each of the four trials sets its bit,
 waits 7 cycles, counts rising and falling edges of clk_div4 for 32 cycles
-(256 ns) in two counters, and clears the bit when the sum is below target. A
-count of 160 is 1.25 GHz, and one count is 7.8 MHz. The whole search takes 179
-clk_ref cycles (1.43 us).
+(256 ns) in two counters, waits 3 cycles for both counters to stop, and clears
+the bit when the sum is below target. A count of 160 is 1.25 GHz, and one
+count is 7.8 MHz. The whole search takes 183 clk_ref cycles (1.46 us).
 
 The search keeps the highest code whose frequency at 0.9 V reaches
 target / 128 ns. The target of 157 (1.227 GHz) was set from the tuning split of
 the bands about 0.9 V at the three corners, so that the searched band reaches
-1.25 GHz between 0.4 and 1.4 V.
+1.25 GHz between 0.4 and 1.4 V. For another frequency f the target is
+round(f x 128 ns) - 3, which is how the dense sweep of section 11 sets it.
 
 5. Electrical characteristics
 =============================
@@ -253,12 +307,14 @@ The figures below are from the whole circuit with the core pair, band array
 and varactor block extracted from their layouts (capacitance only) and the
 other leaves from their schematics with junction areas and estimated wire
 loads. They come from one sign-off run of 2026-12-24 (``signoff run
-signoff/lcvco.toml``), except the phase noise estimate, which comes from a
-later run of its bench in band 1 (section 6). The corners are tt
-(1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors)
-and fast_hot (ff, 1.89 V, 105 C, low resistors and capacitors). The limits
-are the specification's, except on the rows marked as the project's, which
-were added for the review of the first whole circuit.
+signoff/lcvco.toml``, on the design that CI ran, section 12). The search then
+waited three cycles after each count window, and the run gave the figures of
+the previous run on every row but the search time. The model rows compare the
+model of section 9 with the same whole circuit, and the rows of the search
+logic and its flow are in section 10. The corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and fast_hot
+(ff, 1.89 V, 105 C, low resistors and capacitors). The limits are the
+specification's, except on the rows marked as the project's.
 
 .. list-table::
    :header-rows: 1
@@ -331,9 +387,9 @@ were added for the review of the first whole circuit.
      - ns
    * - Search, reset release to done
      - at most 1500
-     - 1427
-     - 1427
-     - 1427
+     - 1459
+     - 1459
+     - 1459
      - ns
    * - Searched band at 0.4 V
      - at least 1.25
@@ -389,6 +445,18 @@ were added for the review of the first whole circuit.
      -
      -
      - dBc/Hz
+   * - Model against transistors, worst band at 0.9 V (section 9)
+     - at most 1.5
+     - 0.48
+     - 0.73
+     - 0.17
+     - %
+   * - Model against transistors, worst band at 0.4 and 1.4 V (project)
+     - at most 1.5
+     - 0.59
+     - 1.08
+     - 0.13
+     - %
 
 The stretch row on the Kvco spread across bands is missed by 0.02 at
 slow_cold. The tail steps 5 units a band, so the swing rises with
@@ -483,6 +551,31 @@ to 1.35 GHz.
 .. image:: tuning_slow_cold.png
 .. image:: tuning_fast_hot.png
 
+The tuning gain of every band is shown below at each corner, taken at every
+point from its two neighbours, with the 0.5 to 1.3 V window of the Kvco ratio
+shaded (``doc/plot_kvco.py``, same run).
+
+.. image:: kvco_tt.png
+.. image:: kvco_slow_cold.png
+.. image:: kvco_fast_hot.png
+
+The differential swing at 0.9 V, measured from 30 ns on, is shown for every
+band at the three corners against the 0.8 Vpp limit (``doc/plot_swing.py``,
+same run). It is lowest in band 0 (1.91, 2.15 and 1.56 Vpp at tt, slow_cold
+and fast_hot) and rises with the band code.
+
+.. image:: swing.png
+
+The band search from reset at each corner is shown below as the tank
+frequency averaged over 4 ns and the four band bits, with the rst_n release
+and done marked (``doc/plot_search.py``, cal bench of the same run). Each
+cleared bit pulls the tank briefly below both bands for about 20 ns while its
+plates rise, which ends before the next count window opens.
+
+.. image:: search_tt.png
+.. image:: search_slow_cold.png
+.. image:: search_fast_hot.png
+
 6. Phase noise estimate
 =======================
 
@@ -559,6 +652,16 @@ following table.
    * - var_cv
      - lcvco_var
      - large-signal C-V at 1.25 GHz and 0.45 V peak
+   * - model
+     - block runs of section 9, lcvco_model in Icarus, whole circuit
+     - every band at 0.4, 0.9 and 1.4 V on transistors as in tune, and the
+       same points from the model fitted at the corner
+   * - logic
+     - lcvco_search around lcvco_model, Icarus
+     - the cases of section 10, with the model fitted at tt
+   * - flow
+     - lcvco_search, stock OpenROAD flow
+     - reads the reports of ``make flow`` (section 10)
 
 The drawn blocks have configurations of their own (section 8). Their benches
 are core (whole circuit with the drawn core, bands 0 and 15 at 0.9 V, tank
@@ -577,7 +680,8 @@ fails.
 The power-up case (``make ramp``) ramps the supply over 1 us and releases
 rst_n at 2 us. Its runs of 2026-12-24 (schematic, ``signoff sim
 signoff/lcvco.toml ramp --corner C``, about 320 s of CPU each) are summarised
-in the following table. A line that is within 2 % of its final value when the
+in the following table. They were made before a trial gained its third stop
+cycle, so the search took 179 cycles there, and they were not run again. A line that is within 2 % of its final value when the
 supply arrives settles in 0 ns. The level stage's self-bias is averaged over
 whole tank periods, and its overshoot and its crossings of the final value
 show that it settles without ringing.
@@ -702,8 +806,36 @@ Note that with low resistors and capacitors at slow_cold the gate-to-well
 voltage of the varactor reaches 2.20 V, because the tank loses less there and
 swings further.
 
-The rows not yet built (model, logic bench and flow) and every other open item
-are listed in ``signoff/pending``.
+Four faults are planted in copies of the project by ``signoff run``, each a
+slip that a designer could make, and each must turn a passing item into a
+failing one. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - band_unit_count (lcvco_band.toml)
+     - the band array script gives bits 0 to 3 one, two, three and four
+       units in place of one, two, four and eight
+     - LVS of the drawn array against the schematic
+   * - band_tile_bit (lcvco_band.toml)
+     - a placement-table slip in the array's Magic script wires a bit-2 unit
+       to bit 3
+     - LVS of the drawn array against the schematic
+   * - band_bits_swapped (lcvco.toml)
+     - the top level wires band1 and band2 to the wrong pins of the array
+     - model_agreement, because the model's band tables come from the array
+       itself while the whole circuit has codes 2 and 4 swapped
+   * - search_fall_sync (lcvco.toml)
+     - the falling-edge counter takes its enable from the first flop of its
+       synchronizer
+     - logic_bench, whose synchronizer lag case sees the counter start and
+       stop one edge early on every trial
+
+The only open item is the amplitude loop, which comes later and stands in
+``signoff/pending``.
 
 8. Layout
 =========
@@ -797,3 +929,312 @@ devices (``make extracted``), because ngspice runs the 1518 separate fingers
 of the three blocks about 30 times slower. On the core at tt both netlists
 give band 0 at 0.9 V within 0.06 MHz of each other (1488.3 MHz) and swings of
 2.061 and 2.106 Vpp.
+
+9. Real-number model
+====================
+
+``lcvco_model`` (``model/lcvco_model.sv``) gives frequency, Kvco, amplitude
+and a divided clock against band, vtune, tail code and corner. It reads its
+parameters from a file (``+lcvco_params=FILE``) that the block runs of
+``benches/modelfit.py`` write at one corner, and it is the VCO of the logic
+bench and the dense sweep. Its ports are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - band[3:0], tail[2:0]
+     - logic
+     - band code and tail code (default 3'b100)
+   * - vtune
+     - real, V
+     - tuning voltage
+   * - enable
+     - logic
+     - the tank runs while 1
+   * - frequency, kvco
+     - real, Hz and Hz/V
+     - tank frequency and its slope against vtune (negative)
+   * - amplitude
+     - real, V
+     - differential peak of the tank
+   * - clk_div4
+     - logic
+     - tank frequency divided by 4, while enable is 1 and the tank runs
+
+All quantities are taken per side, as the current into tank_p while tank_p and
+tank_n swing in opposition with a single-ended peak a. The frequency is
+
+  f = 1 / (2 pi sqrt(L(f) C / 2)),   C = C_var + C_band + C_core(a)
+
+where L(f) is the inductor's effective inductance from its .ac. The varactor
+and band array hold charge as a function of the tank voltage alone, so their
+C(v) is taken quasi-statically from a triangle on the tank nodes and weighted
+over one cycle of v = a cos(theta) by 2 sin^2(theta), which is the weight of
+the fundamental of C(v) dv/dt:
+
+  C_var = (1 / 2 pi) integral of C_var(vtune, a cos(theta)) 2 sin^2(theta) d theta
+
+and likewise for C_band of the code. A plain average over the cycle gives the
+ends of the C-V too much weight and misplaces the bands at 0.4 and 1.4 V. The
+core and the CML input it carries are taken as describing functions under a
+sinusoidal drive at 1.1 GHz, because the pair's common-source node follows the
+history of the cycle, so C_core(a) and the core's conductance G_core(a) are
+tables against the amplitude (design notes, section 6.1).
+
+The amplitude is where the net conductance of one side vanishes:
+
+  (I_tail(code) / I_tail(default)) G_core(a) + G_var(vtune, a, f) + G_band(f) + 2 G_L(f) = 0
+
+G_core falls as the pair leaves saturation at the top of the swing, which is
+where headroom limits the amplitude. G_var and G_band come from the same
+sinusoidal drive at 0.85 and 1.45 GHz and are interpolated in frequency, G_L
+is the inductor's parallel conductance and I_tail the tail current of each
+band and code into a node held at 1.0 V. The model iterates f and a together.
+Kvco is the slope of f between vtune plus and minus 10 mV. When no amplitude
+satisfies the balance the tank does not start, amplitude is 0 and clk_div4
+stops.
+
+The block runs are listed in the following table. They took 265 to 271 s of
+ngspice CPU a corner in the fits of ``make sweep`` (2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Blocks
+     - Table
+   * - triangle of 0.9 V peak at 2 V/ns, 31 tuning points from 0.1 to 1.6 V
+     - lcvco_var with the pbias of a tail
+     - C_var(vtune, v), v from -0.8 to 0.8 V
+   * - the same triangle, every code
+     - lcvco_band
+     - C_band(code, v)
+   * - sinusoid at 1.1 GHz, peaks 0.3 to 0.7 V, every band
+     - lcvco_core and lcvco_cml with the band's own tail
+     - C_core(band, a), G_core(band, a)
+   * - sinusoid at 0.85 and 1.45 GHz, peaks 0.3 to 0.7 V, 9 tuning points
+     - lcvco_var
+     - G_var(vtune, a)
+   * - sinusoid at 0.85 and 1.45 GHz, 0.5 V peak, every code
+     - lcvco_band
+     - G_band(code)
+   * - operating points
+     - lcvco_tail, every tail code and band
+     - I_tail(code, band)
+   * - .ac, 0.6 to 1.8 GHz, at the corner's temperature
+     - lcvco_ind
+     - L(f), G_L(f)
+
+The model bench (``signoff/lcvco.toml``, bench model) fits the model at each
+corner, evaluates it for every band at 0.4, 0.9 and 1.4 V, and runs the whole
+circuit at the same points as the tune bench does, with the drawn blocks
+extracted. Its figures in the sign-off run of section 5 are given in the
+following table. The amplitude row compares the model's differential peak
+with half the transistor swing at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Worst band at 0.9 V (model_agreement)
+     - at most 1.5
+     - 0.48
+     - 0.73
+     - 0.17
+     - %
+   * - Worst band at 0.4 and 1.4 V (model_ends, project)
+     - at most 1.5
+     - 0.59
+     - 1.08
+     - 0.13
+     - %
+   * - Worst band, amplitude at 0.9 V
+     -
+     - 2.2
+     - 3.5
+     - 1.5
+     - %
+   * - Band 0 at 0.9 V, model and transistors
+     -
+     - 1.3297, 1.3296
+     - 1.3688, 1.3674
+     - 1.2922, 1.2921
+     - GHz
+   * - Band 15 at 0.9 V, model and transistors
+     -
+     - 0.8380, 0.8420
+     - 0.8163, 0.8223
+     - 0.8571, 0.8585
+     - GHz
+
+The worst point at the ends is band 0 at 0.4 V at slow_cold, where the model
+runs 1.1 % high. The error of every band at the three tuning points and
+corners is shown below (``doc/plot_model.py``, same run).
+
+.. image:: model_agreement.png
+
+10. Search logic
+================
+
+10.1 Logic bench
+----------------
+
+The logic bench (``benches/logic.py``, ``tests/logic/lcvco_search_tb.sv``)
+runs ``lcvco_search`` around ``lcvco_model`` in Icarus, with the model fitted
+at tt by the same block runs as in section 9. It checks its own results and
+prints the number of failed cases and the number of unknown outputs seen at
+any clk_ref edge after the first reset. Its cases are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Cases
+   * - Reset
+     - outputs known as soon as rst_n falls, idle outputs
+   * - Targets
+     - every band reached by a target one count under its own count, and
+       targets 157, 158, 159, one above band 0000 and one below band 1111,
+       each with the band expected from the model's frequencies at 0.9 V, and
+       done, busy and fail after 183 cycles
+   * - Manual mode
+     - entry after a search, band_manual changed in manual mode, reset held
+       in manual mode, release, entry just after a trial decision, a pulse
+       between clk_ref edges and one over an edge; band moves once from the
+       old legal value to the new one, and no status bit pulses
+   * - Clock faults
+     - no clock (fail after 71 cycles), a clock under the count floor
+       (fail), one just over it (band 0000, no fail), a clock that starts
+       during the third check (found within whole retries)
+   * - Reset in mid-search
+     - outputs cleared at once, then a full search
+   * - Synchronizer lag
+     - every trial count within one edge of the model's frequency times
+       128 ns, both counters stopped at every read, and each counter counting
+       from its third own edge after the window opens to its second after it
+       closes
+   * - Whole run
+     - no output value held for less than one clk_ref period outside reset,
+       and the search within 1.5 us
+
+The outputs are registers, and manual reaches them through its two-flop
+synchronizer, so manual mode takes effect two to three clk_ref cycles after
+the pin moves and needs clk_ref running. band_manual is a static setting and
+is sampled without a synchronizer.
+
+10.2 Flow
+---------
+
+``flow/run.sh`` (``make flow``) takes the search through the stock
+OpenROAD-flow-scripts flow for sky130hd with ``flow/config.mk`` and
+``flow/lcvco_search.sdc``, then times the routed design in one OpenROAD
+session a corner, with that corner's Liberty, the flow's extracted SPEF and
+propagated clocks. The SDC sets clk_ref at 8 ns and clk_div at 2.5 ns, a 5 %
+derate (0.95 early, 1.05 late), a buf_2 driver on every input and 20 fF on
+every output. The crossings are declared as in the following table, each with
+its hold check removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bound
+     - Reason
+   * - clk_ref to clk_div (window, counter clear)
+     - 1.5 ns
+     - each counter takes window through its own two-flop synchronizer, and
+       the clear is released only while window is low
+   * - clk_div to clk_ref (counts)
+     - 8.5 ns
+     - the counters stop within 1.5 ns and three clk_div periods of window
+       falling and are read 24 ns after it, which holds down to a 220 MHz
+       clk_div (band 12 at 0.9 V and slow_cold, the slowest code tried for a
+       target of 0.95 GHz or more)
+   * - rst_n, manual, target, band_manual
+     - 8 ns
+     - asynchronous release through synchronizers, a mode pin, and static
+       settings
+
+The rows of the logic and the flow in the sign-off run of section 5 are given
+in the following table. The slack of each corner is from ``make flow`` of the
+same day, whose reports the flow bench read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - logic_bench, failed cases of 71
+     - 0
+     - 0
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+   * - flow_route, detailed-route DRC errors and antenna nets
+     - 0
+     - 0
+   * - flow_setup, worst setup slack (ns)
+     - at least 0
+     - 0.180 (ss_n40C_1v60); 0.287 at ss_100C_1v60, 1.162 at ff_n40C_1v95
+   * - flow_hold, worst hold slack (ns)
+     - at least 0
+     - 0.131 (ff_n40C_1v95); 0.407 at ss_100C_1v60, 0.370 at ss_n40C_1v60
+
+The SPEF comes from the flow's own extraction at nominal RC and serves every
+corner. One flow run takes about 2.5 minutes of wall time and 3 minutes of
+CPU.
+
+11. Dense sweep of the search target
+====================================
+
+``make sweep`` fits the model at the three corners (``signoff sim
+signoff/lcvco.toml model_fit --corner C``) and runs ``lcvco_search`` around
+it in Icarus (``benches/sweep.py``, ``tests/logic/lcvco_sweep_tb.sv``) for
+every target that serves 0.95 to 1.35 GHz, 119 to 170, with the rule of
+section 4.3. A target serves the frequencies whose count rounds to
+target + 3, clipped to 0.95 and 1.35 GHz, and passes when the search ends
+cleanly and the searched band reaches both ends of that interval, at least
+its top at 0.4 V and at most its bottom at 1.4 V. The run of 2026-12-24 (model)
+gave the results in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Targets
+     - Failed
+     - Least margin at 0.4 V (MHz)
+     - Least margin at 1.4 V (MHz)
+   * - tt
+     - 52
+     - 0
+     - 6.9
+     - 30.1
+   * - slow_cold
+     - 52
+     - 1
+     - -1.0
+     - 35.7
+   * - fast_hot
+     - 52
+     - 0
+     - 1.6
+     - 22.3
+
+The one failure is target 122 at slow_cold (0.9727 to 0.9805 GHz), where the
+search picks band 9, which reaches 0.9795 GHz at 0.4 V, 1.0 MHz short of the
+top of the interval. The margins at 0.4 V are the smaller ones at every
+corner, so the threshold sits low for the lowest bands. The rule is kept at
+target + 3 because it sets 157 for 1.25 GHz, the target of every whole-circuit
+run. This failure is a result of the model, within its 1.1 % error at 0.4 V,
+and was not run on transistors.

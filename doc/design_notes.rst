@@ -338,3 +338,61 @@ the configuration's only cell.
 An early varactor script loaded the lcvco_var.mag that a previous run had left
 in the build folder and drew over it, which shorted nets in LVS. The script
 now creates the cell in memory before it draws.
+
+6. Model and logic
+==================
+
+6.1 Core taken as a charge device
+---------------------------------
+
+The first model took the core and CML input from the same triangle on the
+tank nodes as the varactor and weighted their C(v) over the cycle. Against a
+sinusoidal drive at the same amplitude this gave 1.47 pF a side in place of
+1.39 pF, and the model ran 1.1 to 1.35 % low in every band at tt. The pair's
+common-source node follows the history of the cycle, not the tank voltage of
+the moment, so the core is now taken as a describing function under a
+sinusoidal drive at a grid of amplitudes. The varactor and band array agreed
+with the sinusoidal drive within 0.2 % and keep the weighted C(v).
+
+6.2 One ibias for many tails
+----------------------------
+
+The first block decks shared one 100 uA ibias among every tail instance, so
+each tail ran on a fraction of its reference (13 to 46 uA into the held node
+in place of 3.3 to 7 mA). Each tail instance now has its own ibias source.
+
+6.3 Loss as plain f^2
+---------------------
+
+Scaling the varactor and band array loss from one drive frequency as f^2
+overstated it at 1.46 GHz by 12 % (varactor) and 73 % (band array, whose
+loss barely moves with frequency), and the amplitude at slow_cold came out
+18 % low. The loss is now taken at 0.85 and 1.45 GHz and interpolated.
+
+6.4 Inductor at 27 C
+--------------------
+
+The inductor's .ac ran without the corner's temperature, so its series loss
+kept its 27 C value at -40 and 105 C. The model's amplitude was 10 to 18 %
+low at slow_cold and 8 to 15 % high at fast_hot. The deck now includes the
+corner's header. After 6.3 and 6.4 the amplitude agreed within 4 %.
+
+6.5 Count read as the counters stop
+-----------------------------------
+
+The stock flow timed the path from the clk_div counters through the sum and
+the comparison into the sequencer at 7.4 to 8.1 ns at ss_n40C_1v60. With two
+clk_ref cycles between the end of the window and the read, the counters can
+still change up to three clk_div periods after the window closes, which
+leaves under 1 ns at a 220 MHz clk_div, so a gate-level search could read a
+torn count in the lowest bands it tries. A trial now waits three cycles after
+its window (42 cycles, 183 in all), which leaves 8.5 ns, and the SDC bounds
+the crossing at that.
+
+6.6 Output multiplexer on the raw manual pin
+--------------------------------------------
+
+band, busy, done and fail were multiplexed by the manual pin itself, so a
+toggle of manual between clk_ref edges could show a band code held for a few
+ns or pulse a status bit. Every output is now a register, and manual reaches
+them only through its synchronizer.

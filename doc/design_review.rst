@@ -61,11 +61,12 @@ the fix taken and the run that covers it.
    * - R6
      - The count window is read before the synchronised counters stop.
      - high
-     - One two-flop synchroniser per counter on its own edge, read two cycles
-       after the window. Trials take 41 cycles (179 in all, 1.43 us), because
-       a cleared band bit needs about 50 ns to settle.
-     - synchroniser structure in the RTL, RTL testbench in tests/logic; the
-       logic bench row is pending.
+     - One two-flop synchroniser per counter on its own edge, read three
+       cycles after the window. Trials take 42 cycles (183 in all, 1.46 us),
+       because a cleared band bit needs about 50 ns to settle and the read
+       path needs 8.5 ns after the counters stop (design notes, section 6.5).
+     - logic bench synchroniser lag cases, flow_setup at ss_100C_1v60 and
+       ss_n40C_1v60 with the crossing bounded in the SDC.
    * - R7
      - The search threshold assumes an even tuning split about 0.9 V, so
        reach_low fails at slow_cold.
@@ -107,14 +108,16 @@ in that review.
      - high
      - The model must weight C(v) by 2 sin^2 of the phase, and be compared
        with the transistors at 0.4 and 1.4 V as well as 0.9 V.
-     - model bench, not built yet (listed as pending).
+     - model bench: model_agreement at 0.9 V and the project's model_ends
+       row at 0.4 and 1.4 V, at every corner.
    * - S2
      - Whole-circuit rows judged only on schematics can pass while the drawn
        blocks add more capacitance than the spare.
      - high
      - Every whole-circuit bench takes each leaf from the configuration's cell
        list, so a drawn leaf enters extracted under the top level.
-     - tune, push, cal and power benches; layouts are not drawn yet (pending).
+     - every whole-circuit bench, with lcvco_core, lcvco_band and lcvco_var
+       extracted.
 
 3. Review of the first whole circuit
 ====================================

@@ -32,8 +32,9 @@ The table below gives each row at the three corners (tt: 1.8 V, 27 C; slow_cold:
 blocks (lcvco_core, lcvco_band, lcvco_var) extracted from their layouts with capacitance only and the
 other leaves (tail, CML buffer, level stage, divider) from their schematics with junction areas and
 estimated wire loads. All come from one `signoff run signoff/lcvco.toml` of 2026-12-24 on the design
-of commit 6989460, which CI repeated with the same figures on commit 617ba2f (signoff labels these
-rows "on the schematic", because four leaves have no layout).
+that CI ran last (see CPU time below); signoff labels these rows "on the schematic", because four
+leaves have no layout. The model rows compare the real-number model, fitted at each corner from
+block runs, with the same whole circuit.
 Rows marked (project) are the project's own, the rest are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
@@ -46,7 +47,7 @@ Rows marked (project) are the project's own, the rest are the specification's.
 | swing (Vpp) | at least 0.8 | 1.77 | 1.97 | 1.50 | met |
 | pushing (MHz/V) | at most 25 | 11.5 | 10.2 | 6.0 | met |
 | startup from a 1 fC seed (ns) | at most 300 | 12 | 10 | 16 | met |
-| search_time (ns) | at most 1500 | 1427 | 1427 | 1427 | met |
+| search_time (ns) | at most 1500 | 1459 | 1459 | 1459 | met |
 | reach_low, f at 0.4 V (GHz) | at least 1.25 | 1.354 | 1.295 | 1.315 | met |
 | reach_high, f at 1.4 V (GHz) | at most 1.25 | 1.201 | 1.154 | 1.194 | met |
 | function_typical, fdiv (MHz) | 300 to 325 | 317.2 | | | met |
@@ -61,12 +62,17 @@ Rows marked (project) are the project's own, the rest are the specification's.
 | reach_low_mismatch, 5 samples (GHz, project) | at least 1.25 | 1.353 | | | met |
 | reach_high_mismatch, 5 samples (GHz, project) | at most 1.25 | 1.202 | | | met |
 | div_ratio_mismatch, 5 samples (project) | 3.99 to 4.01 | 4.000 | | | met |
-| model_agreement (%) | at most 1.5 | | | | pending: model not built |
-| logic_bench, logic_reset | 0 | | | | pending: logic bench not built |
-| flow_route, flow_setup, flow_hold | 0 | | | | pending: flow not built |
+| model_agreement, worst band at 0.9 V (%) | at most 1.5 | 0.48 | 0.73 | 0.17 | met |
+| model_ends, worst band at 0.4 and 1.4 V (%, project) | at most 1.5 | 0.59 | 1.08 | 0.13 | met |
+| logic_bench, failed cases of 71 (Icarus, model fitted at tt) | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
+| flow_route, route DRC errors and antenna nets | 0 | 0 | | | met |
+| flow_setup, worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 (ns) | at least 0 | 0.180 | | | met |
+| flow_hold, worst of the same three (ns) | at least 0 | 0.131 | | | met |
 
-The search ends in band 1 at tt and fast_hot and in band 2 at slow_cold, and in band 1 in every
-mismatch sample. The least margins are 38 MHz on coverage_high (fast_hot), 45 MHz on reach_low
+The logic and flow rows are judged once (their bench has no analog corner); the flow times its
+own three corners with a 5 % derate. The search ends in band 1 at tt and fast_hot and in band 2 at
+slow_cold, and in band 1 in every mismatch sample. The least margins are 38 MHz on coverage_high (fast_hot), 45 MHz on reach_low
 (slow_cold) and 49 MHz on reach_high (tt). The phase noise estimate is taken in band 1, the band that
 the search picks at tt (1.259 GHz at 0.9 V), from a `signoff sim signoff/lcvco.toml pn --corner tt`
 run of 2026-12-24 made after that sign-off run, and the CI run gave the same. Its bias term is -116.9 dBc/Hz and its Leeson term
@@ -109,12 +115,12 @@ The project needs these tools on the machine. They are not installed by the proj
 | Magic 8.3.629 | the drawn blocks from their scripts, and the extraction inside `signoff` |
 | netgen | the comparison of each sheet drawn by hand with the generated one it replaced (once, outside CI) |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout pictures in `doc/` (outside CI) |
-| Icarus Verilog 13 | the search for d_cosim and its own testbench |
-| Yosys with read_slang | synthesis check of the search |
+| Icarus Verilog 13 | the search for d_cosim, the real-number model, the logic bench and the dense sweep |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and Yosys (read_slang built in) | the stock sky130hd flow of the search and its timing at three corners (`make flow`) |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic's technology and device generators |
 
-Python packages (numpy, pytest) are installed from `requirements.txt` by both commands below. Every
-package named here is served, so nothing stands in for another.
+Python packages (numpy, pytest) are installed from `requirements.txt` by both commands below, and
+matplotlib by `make plots`. Every package named here is served, so nothing stands in for another.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means every
 failure is on the pending list, `signoff/pending`, which CI prints.
@@ -125,7 +131,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 ```
 make typical    # whole circuit at typical: search from reset, divided output, reach; prints the rows
-make test       # measurement tests, logic testbench, then signoff run on every configuration
+make test       # measurement tests, then signoff run on every configuration
 ```
 
 `.ci/run` calls `make test`. Other targets: `make layout` draws the three blocks in Magic into
@@ -134,8 +140,11 @@ make test       # measurement tests, logic testbench, then signoff run on every 
 `xschem/*_leaves.py`, `make var-cv` runs the varactor C-V bench at the three corners, `make ramp`
 runs the search after a 1 us supply ramp with rst_n released at 2 us at the three corners,
 `make crossings` runs the shortest bench of each block at the four corner crossings
-(`benches/crossings.toml`, schematic only), and `make plots` draws the tuning curves of the
-datasheet from the last sign-off run. `$PYTHON_EXE doc/plot_layout.py` draws the layout pictures.
+(`benches/crossings.toml`, schematic only), `make flow` takes the search through the stock
+OpenROAD flow, `make logic` runs the logic bench alone, `make sweep` fits the model at the three
+corners and runs the search for every target that serves 0.95 to 1.35 GHz on it, and `make plots`
+draws the datasheet's curves from the last sign-off run. `$PYTHON_EXE doc/plot_layout.py` draws
+the layout pictures.
 
 ## CPU time
 
@@ -172,9 +181,11 @@ to those of the later pn run.
 | `layout/` | Magic scripts of the drawn blocks, the extraction configuration and the finger joiner |
 | `spice/` | hand-written top level `lcvco` and the inductor model `lcvco_ind` |
 | `rtl/` | `lcvco_search` and its d_cosim wrapper |
-| `benches/` | ngspice decks, bench scripts and the measurement code |
+| `model/` | `lcvco_model`, the real-number model of frequency, Kvco and amplitude |
+| `flow/` | the OpenROAD flow script of the search, its configuration and its SDC |
+| `benches/` | ngspice decks, bench scripts, the model fit, the logic and sweep runners and the measurement code |
 | `signoff/` | sign-off configurations (whole circuit and the three drawn blocks), the locked limits and the pending list |
-| `tests/` | measurement tests, logic testbench, planted faults and test inputs |
+| `tests/` | measurement tests, the logic and sweep testbenches, planted faults and test inputs |
 | `doc/` | datasheet, design notes and review |
 
 All output goes to `build/`.
