@@ -307,7 +307,7 @@ The figures below are from the whole circuit with the core pair, band array
 and varactor block extracted from their layouts (capacitance only) and the
 other leaves from their schematics with junction areas and estimated wire
 loads. They come from one sign-off run of 2026-12-24 (``signoff run
-signoff/lcvco.toml``, on the design that CI ran, section 12). The search then
+signoff/lcvco.toml``), which CI repeated with the same figures (section 12). The search then
 waited three cycles after each count window, and the run gave the figures of
 the previous run on every row but the search time. The model rows compare the
 model of section 9 with the same whole circuit, and the rows of the search
@@ -1238,3 +1238,32 @@ corner, so the threshold sits low for the lowest bands. The rule is kept at
 target + 3 because it sets 157 for 1.25 GHz, the target of every whole-circuit
 run. This failure is a result of the model, within its 1.1 % error at 0.4 V,
 and was not run on transistors.
+
+12. CPU time of CI
+==================
+
+CI (``.ci/run``, which calls ``make test``) ran on a clean clone of commit
+2a7cd1e with an empty HOME on 2026-12-24. It took 27 min 59 s of wall time and
+182 min of CPU on 8 cores, and every figure it printed was identical to those
+of section 5. Its parts are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - ``signoff run signoff/lcvco.toml``, spec check
+     - 1138 s of wall time
+   * - ``signoff run signoff/lcvco.toml``, faults band_bits_swapped and
+       search_fall_sync
+     - 304 s of wall time
+   * - Spec checks of lcvco_core, lcvco_band and lcvco_var
+     - 18, 7 and 54 s of wall time
+   * - Measurement tests (151)
+     - 25 s
+   * - The rest: package install, netlists, layouts, extraction, the search
+       for d_cosim and the flow (about 2.5 min alone)
+     - about 3 min of wall time, not timed apart
+
+The longest benches a corner are tune (about 1280 s of CPU), model (578 to
+735 s) and cal (about 245 s), each on 4 ngspice workers.

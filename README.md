@@ -148,30 +148,40 @@ the layout pictures.
 
 ## CPU time
 
-The ngspice CPU time of one run of each bench at one corner, on this machine (8 cores), is given
-below, from the sign-off runs of the results tables. The command benches run up to 4 ngspice
+The ngspice CPU time of one run of each bench at one corner is given below, from the sign-off run of
+the results table (2026-12-24, with the four configurations and their faults sharing the 8 cores, which
+reads 10 to 20 % above the same benches run alone). The command benches run up to 4 ngspice
 processes at once, and a mismatch sample is one more run of its bench.
 
 | Bench | Corners | CPU a corner |
 |---|---|---|
-| tune | 3 | 1085 to 1110 s |
-| push | 3 | 124 to 128 s |
-| cal | 3, and 5 mismatch samples at tt | 197 to 215 s |
-| span | 3 | 41 to 44 s |
-| power | tt | 9 s |
-| var_ac | 3 | 2 s |
-| pn | tt | 21 s |
-| band (30 samples) | tt | 20 s |
-| core (lcvco_core) | 3 | not printed; the whole spec check of lcvco_core took 18 s of wall time |
-| var (lcvco_var) | 3 | 110 to 111 s |
+| tune | 3 | 1259 to 1296 s |
+| model (block fit and 48 whole-circuit points) | 3 | 578 to 735 s |
+| cal | 3, and 5 mismatch samples at tt | 242 to 248 s (samples 188 to 191 s) |
+| push | 3 | 148 to 154 s |
+| span | 3 | 43 to 45 s |
+| pn | tt | 28 s |
+| power | tt | 11 s |
+| var_ac | 3 | 2 to 3 s |
+| logic (block fit at tt, then Icarus) | once | the fit's ngspice time, 265 to 271 s in `make sweep` |
+| band (30 samples) | tt | not printed by the deck |
+| var (lcvco_var) | 3 | 99 to 103 s |
 | ramp (make ramp, outside CI) | 3 | 318 to 321 s (schematic) |
 
-The whole CI (`.ci/run` on a clean clone of commit 617ba2f with a copy of shared beside it and an
-empty HOME, 2026-12-24) took 14 min 50 s of wall time and 103.5 min of CPU, almost all of it in the
-four `signoff run`s (spec check of lcvco.toml 769 s). It ran 73 measurement tests and the 47 logic
-cases, and ended `SIGNOFF OPEN` for lcvco.toml and `SIGNOFF PASS` for lcvco_core, lcvco_band and
-lcvco_var. Its figures were identical to those of the results table, and its phase noise figures
-to those of the later pn run.
+`make flow` takes about 2.5 min of wall time and 3 min of CPU. The whole `signoff run
+signoff/lcvco.toml` took 26 min of wall time and 180 min of CPU, of which the spec check took 1237 s
+and the two faults 323 s of wall time.
+
+The whole CI (`.ci/run` on a clean clone of commit 2a7cd1e with a copy of shared beside it and an
+empty HOME, 2026-12-24) took 27 min 59 s of wall time and 182 min of CPU (178 min user, 4 min
+system), almost all of it in the four `signoff run`s (spec check of lcvco.toml 1138 s, its faults
+304 s). It built the layouts, extractions and the flow, ran 151 measurement tests, and ended
+`SIGNOFF PASS` for lcvco.toml, lcvco_core, lcvco_band and lcvco_var. Its figures were identical to
+those of the results table, which came from a `signoff run` of the same design.
+
+The dense sweep (`make sweep`, model, 2026-12-24) searched the 52 targets from 119 to 170 at each
+corner: none failed at tt and fast_hot, and one failed at slow_cold (target 122, whose band reaches
+0.9795 GHz at 0.4 V, 1.0 MHz short of 0.9805 GHz). The datasheet, section 11, gives the margins.
 
 ## Repository
 
