@@ -394,7 +394,6 @@ def write_parameters(path, corner, tables):
         f"corner {corner.name}",
         f"supply {corner.vdd:.6g}",
         f"default_tail {DEFAULT_TAIL}",
-        f"drive_frequency {DRIVE_FREQUENCY:.6g}",
         grid_line("voltages", VOLTAGES),
         grid_line("tuning", TUNING),
         grid_line("loss_tuning", LOSS_TUNING),

@@ -113,10 +113,10 @@ module lcvco_model (
         if (file == 0)
             $fatal(1, "lcvco_model: cannot open %s", path);
 
+        // corner name and supply, for the reader of the file
         void'(keyword()); void'(keyword());
         require("supply");          void'(number());
         require("default_tail");    default_tail = $rtoi(number());
-        require("drive_frequency"); void'(number());
         read_grid(VOLTAGE,     "voltages",    VOLTAGES_MAX);
         read_grid(TUNING,      "tuning",      TUNING_MAX);
         read_grid(LOSS_TUNING, "loss_tuning", TUNING_MAX);
