@@ -116,7 +116,8 @@ The search ``lcvco_search`` has the ports in the following table.
      - 125 MHz reference
    * - rst_n
      - input
-     - asynchronous assert, synchronised release
+     - asynchronous assert, synchronised release; low, then released, to
+       repeat the band search
    * - clk_div
      - input
      - clk_div4 of the VCO
@@ -317,6 +318,11 @@ gives 159 for 1.25 GHz, and it must lie between 121 (0.95 GHz) and 172
 so a band less than one count under the target can be kept or cleared. The
 dense sweep of section 11 judges every band that a target can give in this
 way, at each corner.
+
+The band is chosen at the temperature of the search. With fast transistors a
+band searched at 105 C can fail to reach 1.25 GHz within 0.3 to 1.5 V once
+the die cools to -40 C, so the search must be run again (rst_n low, then
+released) after a large change of temperature.
 
 The search ends with done in every case, and raises fail in the cases of the
 following table. Here c is the 8-cycle count of band 0000 in the check, and

@@ -434,3 +434,9 @@ varactor and the model, and are open.
      - A hand estimate of both beside the estimate, which is not called a
        bound.
      - pn bench; datasheet, section 6.
+   * - E17
+     - A band searched at 105 C with fast transistors can miss 1.25 GHz
+       within 0.3 to 1.5 V at -40 C.
+     - low
+     - Datasheet: search again after a large change of temperature.
+     - No bench; datasheet, sections 3.1 and 4.3.
